@@ -1,0 +1,98 @@
+Powtick drift after a trim at 27 C and 1.8 V
+.include cells/powtick_core.spice
+.include cells/powtick.spice
+.include benches/clk_load.spice
+
+* SUPPLY AND REFERENCE
+* The trim runs at 1.8 V whatever the corner's supply; the points below move it
+VDD vdd 0 1.8
+IREF 0 iref 20u
+RIREF iref 0 10meg
+* Enabled from the operating point; the ring starts from a held imbalance
+VEN en vdd 0
+.ic v(xdut.xcore.s1p)=1.8 v(xdut.xcore.s1n)=1.5
+
+* CODE INPUTS
+VC4 c4_src 0 0
+VC3 c3_src 0 0
+VC2 c2_src 0 0
+VC1 c1_src 0 0
+VC0 c0_src 0 0
+VF3 f3_src 0 0
+VF2 f2_src 0 0
+VF1 f1_src 0 0
+VF0 f0_src 0 0
+RC4 c4_src c4 1k
+RC3 c3_src c3 1k
+RC2 c2_src c2 1k
+RC1 c1_src c1 1k
+RC0 c0_src c0 1k
+RF3 f3_src f3 1k
+RF2 f2_src f2 1k
+RF1 f1_src f1 1k
+RF0 f0_src f0 1k
+
+* MACRO
+XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 vdd clk divclk powtick
+XLOAD clk vdd 0 clk_load
+
+.control
+save v(clk) v(vdd)
+let target = 256e6
+let settle = 20n
+let span = 40n
+let vsup = 1.8
+let vth = 0.9
+
+* TRIM AT 27 C AND 1.8 V
+option temp=27
+let tnow = 150n
+stop when time > $&tnow
+tran 50p 1.2u 0 50p
+source benches/trim_search.ngs
+if best < 0
+  echo "no code oscillated"
+  let best = 0
+end
+let ftrim = freq[best]
+let trim_error_pct = 100*besterr/target
+let trim_code = best
+echo "trim_code = $&trim_code"
+echo "trim_error_pct = $&trim_error_pct"
+
+* SUPPLY AND TEMPERATURE POINTS
+* Each point restarts the ring at the kept code, from the same held imbalance
+compose temps values -40 -40 -40 27 27 125 125 125
+compose supplies values 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98
+let drift_pct = 0
+let point = 0
+while point < 8
+  let temp_now = temps[point]
+  let vsup = supplies[point]
+  let vth = vsup/2
+  let trial = best
+  source benches/code_set.ngs
+  alter vdd dc = $&vsup
+  option temp=$&temp_now
+  delete all
+  tran 50p 250n 0 50p
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(clk)=vth rise=1 from=150n
+  meas tran tlast when v(clk)=vth rise=9 from=150n
+  let f = 0
+  if tfirst > 0
+    if tlast > tfirst
+      let f = 8/(tlast - tfirst)
+    end
+  end
+  let change = 100*abs(f - ftrim)/ftrim
+  echo "point temp $&temp_now vdd $&vsup freq_mhz $&f drift $&change"
+  if change > drift_pct
+    let drift_pct = change
+  end
+  let point = point + 1
+end
+echo "drift_pct = $&drift_pct"
+.endc
+.end

@@ -1,0 +1,98 @@
+Powtick trim search on the whole macro
+.include cells/powtick_core.spice
+.include cells/powtick.spice
+.include benches/clk_load.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+* Tester reference with 10 MOhm of output resistance
+IREF 0 iref 20u
+RIREF iref 0 10meg
+* Enabled from the operating point; the ring starts from a held imbalance
+* instead of the start-up hold, which the startup bench covers
+VEN en_src 0 {vdd}
+REN en_src en 1k
+.ic v(xdut.xcore.s1p)={vdd} v(xdut.xcore.s1n)={vdd-0.3}
+
+* CODE INPUTS
+* Stepped with alter while the ring runs; 1 kOhm stands for the logic's drivers
+VC4 c4_src 0 0
+VC3 c3_src 0 0
+VC2 c2_src 0 0
+VC1 c1_src 0 0
+VC0 c0_src 0 0
+VF3 f3_src 0 0
+VF2 f2_src 0 0
+VF1 f1_src 0 0
+VF0 f0_src 0 0
+RC4 c4_src c4 1k
+RC3 c3_src c3 1k
+RC2 c2_src c2 1k
+RC1 c1_src c1 1k
+RC0 c0_src c0 1k
+RF3 f3_src f3 1k
+RF2 f2_src f2 1k
+RF1 f1_src f1 1k
+RF0 f0_src f0 1k
+
+* MACRO
+* The clock gate is open as during a production trim
+XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 vdd clk divclk powtick
+XLOAD clk vdd 0 clk_load
+
+.tran 50p 1.5u 0 50p
+
+.control
+let target = 256e6
+let settle = 20n
+let span = 40n
+
+* START-UP
+let tnow = 150n
+stop when time > $&tnow
+run
+meas tran vsup find v(vdd) at=10n
+let vth = vsup/2
+
+source benches/trim_search.ngs
+if best < 0
+  echo "no code oscillated"
+  let best = 0
+end
+
+* FINE ENDS AT THE KEPT COARSE CODE
+let coarse = floor(best/16)
+let trial = coarse*16
+if tried[trial] = 0
+  source benches/code_window.ngs
+end
+let trial = coarse*16 + 15
+if tried[trial] = 0
+  source benches/code_window.ngs
+end
+let index = coarse*16
+let f0 = freq[index]
+let index = coarse*16 + 15
+let f15 = freq[index]
+
+* DUTY AT THE KEPT CODE
+let trial = best
+source benches/code_window.ngs
+let clock_from = tfirst
+let clock_to = tlast
+
+let fine_step_pct = 100*(f0 - f15)/15/((f0 + f15)/2)
+let error_pct = 100*besterr/target
+let freq_mhz = freq[best]/1e6
+let code_coarse = coarse
+let code_fine = best%16
+echo "code_coarse = $&code_coarse"
+echo "code_fine = $&code_fine"
+echo "freq_mhz = $&freq_mhz"
+echo "error_pct = $&error_pct"
+echo "fine_step_pct = $&fine_step_pct"
+echo "clock_from = $&clock_from"
+echo "clock_to = $&clock_to"
+wrdata clock.dat v(clk)
+.endc
+.end

@@ -1,0 +1,166 @@
+"""One 1.6 us counting window on the whole macro against the model's count."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from powtick import measure, spice  # noqa: E402
+
+CODE = (16, 8)
+WIN_CYCLES = 16
+F_REF = 10e6
+PRESCALE = 4
+MEASURE_AT = 1.6e-6       # after EN and the start-up hold
+T_STOP = MEASURE_AT + (WIN_CYCLES + 12) / F_REF
+
+RTL = ["benches/window_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
+       "rtl/powtick_window.sv", "rtl/powtick_logic.sv"]
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def code_sources(vdd):
+    coarse, fine = CODE
+    lines = []
+    for bit in range(5):
+        level = vdd if coarse >> bit & 1 else 0
+        lines.append(f"VC{bit} c{bit} 0 {level}")
+    for bit in range(4):
+        level = vdd if fine >> bit & 1 else 0
+        lines.append(f"VF{bit} f{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def macro_lines(env, gate):
+    return f"""\
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/cells/powtick_core.spice
+.include {ROOT}/cells/powtick.spice
+.include {ROOT}/benches/clk_load.spice
+
+VDD vdd 0 {env['vdd']}
+IREF 0 iref 20u
+RIREF iref 0 10meg
+VEN en_src 0 pwl(0 0 20n 0 20.2n {env['vdd']})
+REN en_src en 1k
+{code_sources(env['vdd'])}
+XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 {gate} clk divclk powtick
+XLOAD clk vdd 0 clk_load
+"""
+
+
+def window_deck(env):
+    vdd = env["vdd"]
+    half = 0.5 / F_REF
+    bits = " ".join(f"d_c{bit}" for bit in reversed(range(12)))
+    levels = " ".join("high" if WIN_CYCLES >> bit & 1 else "low" for bit in reversed(range(8)))
+    analog = " ".join(f"c{bit}" for bit in reversed(range(12)))
+    saved = " ".join(f"v(c{bit})" for bit in range(12))
+    return f"""\
+Powtick counting window on the whole macro
+{macro_lines(env, 'gate')}
+* REFERENCE AND CONTROLS
+* Tester drivers with 1 ns edges behind 50 Ohm, into the logic's input pins
+VREF ref_src 0 pulse(0 {vdd} 50n 1n 1n {half - 1e-9} {1 / F_REF})
+RREF ref_src ref 50
+CREF ref 0 20f
+VRST rst_src 0 pwl(0 0 325n 0 326n {vdd})
+RRST rst_src rst_n 50
+VMEAS meas_src 0 pwl(0 0 {MEASURE_AT - 25e-9} 0 {MEASURE_AT - 24e-9} {vdd} {MEASURE_AT + 50e-9} {vdd} {MEASURE_AT + 51e-9} 0)
+RMEAS meas_src measure 50
+VHIGH high 0 {vdd}
+VLOW low 0 0
+
+* LOGIC
+atodigital [rst_n ref divclk measure {levels}]
++ [d_rst_n d_ref d_divclk d_measure d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
++ todigital
+.model todigital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+alogic [d_rst_n d_ref d_divclk d_measure d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
++ [d_busy d_done {bits}]
++ windowlogic
+.model windowlogic d_cosim simulation="ivlng" sim_args=["window_cosim.vvp"] delay=10p
+atoanalog [d_busy d_done {bits}] [busy_out done {analog}] toanalog
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
+* The logic's gate-enable driver
+RGATE busy_out gate 1k
+
+.control
+save v(done) {saved} v(divclk)
+tran 50p {T_STOP} 0 50p
+wrdata window.dat v(done) {saved}
+wrdata divclk.dat v(divclk)
+.endc
+.end
+"""
+
+
+def core_deck(env):
+    return f"""\
+Powtick core frequency at the window's code
+{macro_lines(env, '0')}
+.control
+save v(xdut.outp) v(xdut.outn)
+tran 50p {MEASURE_AT} 0 50p
+let ring = v(xdut.outp) - v(xdut.outn)
+wrdata ring.dat ring
+.endc
+.end
+"""
+
+
+def main():
+    env = spice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # LOGIC IMAGE
+    # ngspice waits forever on a missing image, so it is checked before the run
+    if shutil.which("iverilog") is None:
+        raise spice.SpiceError("iverilog is not on PATH")
+    image = folder / "window_cosim.vvp"
+    image.unlink(missing_ok=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in RTL],
+                   check=True)
+    if not image.is_file():
+        raise spice.SpiceError("iverilog wrote no image")
+
+    # MODEL'S FREQUENCY
+    # Until the model's equations land, the model's frequency is the core's own
+    # at this code and corner, from the ring's differential output.
+    spice.run(core_deck(env), folder, "core")
+    time, waves = measure.load_wrdata(folder / "ring.dat", ["ring"])
+    start = MEASURE_AT - 200e-9
+    core_freq = measure.frequency(time, waves["ring"], 0.0, start=start)
+
+    # WINDOW ON TRANSISTORS
+    spice.run(window_deck(env), folder, "window")
+    names = ["done"] + [f"c{bit}" for bit in range(12)]
+    time, waves = measure.load_wrdata(folder / "window.dat", names)
+    if waves["done"][-1] < 0.8 * env["vdd"]:
+        raise spice.SpiceError("the window never completed: done is low at the end")
+    count = measure.count_from_bits([waves[f"c{bit}"][-1] for bit in range(12)], high=env["vdd"])
+    time, waves = measure.load_wrdata(folder / "divclk.dat", ["divclk"])
+    div_freq = measure.frequency(time, waves["divclk"], env["vdd"] / 2,
+                                 start=MEASURE_AT, stop=MEASURE_AT + WIN_CYCLES / F_REF)
+
+    model_count = core_freq * WIN_CYCLES / F_REF / PRESCALE
+    print(f"core_freq_mhz = {core_freq / 1e6:.4f}")
+    print(f"divclk_freq_mhz = {div_freq / 1e6:.4f}")
+    print(f"model_count = {model_count:.3f}")
+    print(f"count = {count}")
+    print(f"count_error = {abs(count - model_count):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"window bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+.subckt powtick_core IREF EN C4 C3 C2 C1 C0 F3 F2 F1 F0 OUTP OUTN VBN VDD VSS
+
+XBIAS IREF EN VBN VBC HOLD VDD VSS powtick_bias
+
+* RING
+* Stage 2 feeds back crossed, which gives the inversion that a two-stage ring needs
+XS1 OUTN OUTP S1P S1N TP1 TL1 HOLD VDD VSS powtick_stage
+XS2 S1P S1N OUTP OUTN TP2 TL2 VSS VDD VSS powtick_stage
+XT1 C4 C3 C2 C1 C0 VBN VBC TP1 TL1 VDD VSS powtick_steer
+XT2 C4 C3 C2 C1 C0 VBN VBC TP2 TL2 VDD VSS powtick_steer
+
+* FINE TRIM
+XB1P S1P F3 F2 F1 F0 VSS powtick_capbank
+XB1N S1N F3 F2 F1 F0 VSS powtick_capbank
+XB2P OUTP F3 F2 F1 F0 VSS powtick_capbank
+XB2N OUTN F3 F2 F1 F0 VSS powtick_capbank
+
+* WIRE LOADS
+* Estimated until the core is drawn: ring nodes about 60 um of metal 2 each
+CW1P S1P VSS 8f
+CW1N S1N VSS 8f
+CW2P OUTP VSS 8f
+CW2N OUTN VSS 8f
+.ends powtick_core

@@ -1,0 +1,59 @@
+"""Running ngspice decks for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# Lines that void a run even when ngspice exits 0
+FATAL = [
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
+    re.compile(r"unable to open", re.IGNORECASE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def environment():
+    """The sign-off environment of a command bench, checked."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise SpiceError(f"{name} names no file: {env[name]}")
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    return env
+
+
+def run(deck_text, folder, name):
+    """Write a deck into folder, run ngspice in batch mode there and return its log."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in FATAL):
+            raise SpiceError(f"ngspice reported '{line.strip()}' in {log}")
+    return text
+
+
+def printed(log_text, name):
+    """The value that a deck printed as 'name = number'; exactly one is required."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
+    if len(values) != 1:
+        raise SpiceError(f"expected one '{name} = number' line, found {len(values)}")
+    return float(values[0])
