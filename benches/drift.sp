@@ -61,19 +61,22 @@ echo "trim_code = $&trim_code"
 echo "trim_error_pct = $&trim_error_pct"
 
 * SUPPLY AND TEMPERATURE POINTS
-* Each point restarts the ring at the kept code, from the same held imbalance
-compose temps values -40 -40 -40 27 27 125 125 125
-compose supplies values 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98
-let drift_pct = 0
-let point = 0
-while point < 8
-  let temp_now = temps[point]
-  let vsup = supplies[point]
+* Each point restarts the ring at the kept code from the same held imbalance.
+* A new transient starts a new plot, so what crosses points is kept in variables.
+set best_code = "$&best"
+set trim_freq = "$&ftrim"
+set worst = 0
+set temps = ( -40 -40 -40 27 27 125 125 125 )
+set supplies = ( 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98 )
+foreach point 1 2 3 4 5 6 7 8
+  set temp_now = $temps[$point]
+  set vdd_now = $supplies[$point]
+  let trial = $best_code
+  let vsup = $vdd_now
   let vth = vsup/2
-  let trial = best
   source benches/code_set.ngs
-  alter vdd dc = $&vsup
-  option temp=$&temp_now
+  alter vdd dc = $vdd_now
+  option temp=$temp_now
   delete all
   tran 50p 250n 0 50p
   let tfirst = -1
@@ -86,13 +89,12 @@ while point < 8
       let f = 8/(tlast - tfirst)
     end
   end
-  let change = 100*abs(f - ftrim)/ftrim
-  echo "point temp $&temp_now vdd $&vsup freq_mhz $&f drift $&change"
-  if change > drift_pct
-    let drift_pct = change
+  let change = 100*abs(f - $trim_freq)/$trim_freq
+  echo "point temp $temp_now vdd $vdd_now freq_mhz $&f drift_pct $&change"
+  if change > $worst
+    set worst = "$&change"
   end
-  let point = point + 1
 end
-echo "drift_pct = $&drift_pct"
+echo "drift_pct = $worst"
 .endc
 .end

@@ -27,7 +27,7 @@ XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 0 clk divclk powtick
 XLOAD clk vdd 0 clk_load
 
 .control
-save v(clk) v(xdut.xcore.hold)
+save v(clk) v(vdd) v(xdut.xcore.hold)
 echo "en_at = 20.1e-9"
 
 * CODE 0

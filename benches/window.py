@@ -14,8 +14,9 @@ CODE = (16, 8)
 WIN_CYCLES = 16
 F_REF = 10e6
 PRESCALE = 4
-MEASURE_AT = 1.6e-6       # after EN and the start-up hold
-T_STOP = MEASURE_AT + (WIN_CYCLES + 12) / F_REF
+MEASURE_AT = 650e-9      # a REF rising edge once the reset synchroniser has released
+T_STOP = MEASURE_AT + (WIN_CYCLES + 8) / F_REF
+CORE_RUN = 400e-9
 
 RTL = ["benches/window_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
        "rtl/powtick_window.sv", "rtl/powtick_logic.sv"]
@@ -46,8 +47,11 @@ def macro_lines(env, gate):
 VDD vdd 0 {env['vdd']}
 IREF 0 iref 20u
 RIREF iref 0 10meg
-VEN en_src 0 pwl(0 0 20n 0 20.2n {env['vdd']})
+* Enabled from the operating point; the ring starts from a held imbalance
+* instead of the start-up hold, which the startup bench covers
+VEN en_src 0 {env['vdd']}
 REN en_src en 1k
+.ic v(xdut.xcore.s1p)={env['vdd']} v(xdut.xcore.s1n)={env['vdd'] - 0.3}
 {code_sources(env['vdd'])}
 XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 {gate} clk divclk powtick
 XLOAD clk vdd 0 clk_load
@@ -59,8 +63,8 @@ def window_deck(env):
     half = 0.5 / F_REF
     bits = " ".join(f"d_c{bit}" for bit in reversed(range(12)))
     levels = " ".join("high" if WIN_CYCLES >> bit & 1 else "low" for bit in reversed(range(8)))
-    analog = " ".join(f"c{bit}" for bit in reversed(range(12)))
-    saved = " ".join(f"v(c{bit})" for bit in range(12))
+    analog = " ".join(f"count{bit}" for bit in reversed(range(12)))
+    saved = " ".join(f"v(count{bit})" for bit in range(12))
     return f"""\
 Powtick counting window on the whole macro
 {macro_lines(env, 'gate')}
@@ -106,7 +110,7 @@ Powtick core frequency at the window's code
 {macro_lines(env, '0')}
 .control
 save v(xdut.outp) v(xdut.outn)
-tran 50p {MEASURE_AT} 0 50p
+tran 50p {CORE_RUN} 0 50p
 let ring = v(xdut.outp) - v(xdut.outn)
 wrdata ring.dat ring
 .endc
@@ -135,16 +139,17 @@ def main():
     # at this code and corner, from the ring's differential output.
     spice.run(core_deck(env), folder, "core")
     time, waves = measure.load_wrdata(folder / "ring.dat", ["ring"])
-    start = MEASURE_AT - 200e-9
+    start = CORE_RUN - 250e-9
     core_freq = measure.frequency(time, waves["ring"], 0.0, start=start)
 
     # WINDOW ON TRANSISTORS
     spice.run(window_deck(env), folder, "window")
-    names = ["done"] + [f"c{bit}" for bit in range(12)]
+    names = ["done"] + [f"count{bit}" for bit in range(12)]
     time, waves = measure.load_wrdata(folder / "window.dat", names)
     if waves["done"][-1] < 0.8 * env["vdd"]:
         raise spice.SpiceError("the window never completed: done is low at the end")
-    count = measure.count_from_bits([waves[f"c{bit}"][-1] for bit in range(12)], high=env["vdd"])
+    count = measure.count_from_bits([waves[f"count{bit}"][-1] for bit in range(12)],
+                                   high=env["vdd"])
     time, waves = measure.load_wrdata(folder / "divclk.dat", ["divclk"])
     div_freq = measure.frequency(time, waves["divclk"], env["vdd"] / 2,
                                  start=MEASURE_AT, stop=MEASURE_AT + WIN_CYCLES / F_REF)

@@ -1,25 +1,25 @@
 .subckt powtick_capbank NODE F3 F2 F1 F0 VSS
 
 * FIXED MIM
-* Same 1 um unit plate as the switched bits, so the step tracks the cap corner
-XCF NODE VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=59
+* Same 1.1 um unit plate as the switched bits, so the step tracks the cap corner
+XCF NODE VSS sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=50
 
 * SWITCHED UNITS
-XC0A NODE B0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC1A NODE B1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC1B NODE B1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC2A NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC2B NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC2C NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC2D NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3A NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3B NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3C NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3D NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3E NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3F NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3G NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XC3H NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XC0A NODE B0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC1A NODE B1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC1B NODE B1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC2A NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC2B NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC2C NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC2D NODE B2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3A NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3B NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3C NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3D NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3E NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3F NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3G NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+XC3H NODE B3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * BOTTOM-PLATE SWITCHES
 * Minimum unit switch: its off junction in series leaves about a fifth of a unit on the node

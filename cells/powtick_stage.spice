@@ -12,8 +12,8 @@ XMPN OUTP INN TP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=
 
 * CROSS-COUPLED PAIR
 * Deep weak inversion: gm_L R_L must exceed 1 at the lowest latch share
-XMLP OUTN OUTP TL VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-XMLN OUTP OUTN TL VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMLP OUTN OUTP TL VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+XMLN OUTP OUTN TL VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 
 * START-UP HOLD
 * Gate 0.15 V above the pair's, so it takes most of the pair's tail while HOLD is high

@@ -2,11 +2,12 @@
 
 * FIXED SHARES
 * Base device w=0.42 l=4 sinks 0.625 uA at VBN; 240 of them make the 150 uA tail
-* Latch 100 and pair 109 fixed, so code 0 sits at a latch share of 0.417 and code 31 at 0.546
-XMFL FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=100 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKFL TL VBC FL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=100 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMFP FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=109 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKFP TP VBC FP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=109 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Latch 86 and pair 123 fixed: code 0 sits at a latch share of 0.358 and code 31 at 0.488,
+* below the 0.5 where a latched state can hold against the pair
+XMFL FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=86 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKFL TL VBC FL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=86 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFP FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=123 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKFP TP VBC FP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=123 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BIT 0
 XM0 S0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,0 +1,28 @@
+Attempts on rows not yet met
+============================
+
+Each attempt names the design it was made on and the run that measured it.
+A row stays on the pending list until it is met, or until three attempts and
+an analysis show it out of reach.
+
+drift (at most 8%)
+------------------
+
+1. Latch W = 64 um, latch share 0.417 to 0.546, 2.0 kOhm loads, fixed MIM of
+   59 units of 1 um. Run: ``signoff sim signoff/powtick.toml drift --corner tt``
+   (development run of this design, not kept). Trimmed to code 18,2 at
+   256.42 MHz; worst drift 11.55% at 125 C and 1.62 V (226.8 MHz), +8.7% at
+   -40 C and 1.98 V. The ring's frequency follows gm_P / C of the input pair,
+   and the pair's gm in weak inversion falls as the temperature rises, so the
+   hot corner is slow. The knob that the plan names is a PTAT share in the
+   steering that moves current toward the input pair when hot; it is not built
+   yet.
+
+latch_start (gm_L R_L at code 0 at least 1.3)
+---------------------------------------------
+
+1. Latch W = 64 um at a latch share of 0.417: 1.13 at tt (loopgain bench,
+   development run, not kept).
+2. Latch W = 96 um at a latch share of 0.358, lowered so that code 31 stays
+   below the latch share where the ring can lock: 1.03 at tt. The ring still
+   starts at code 0 at tt, but without the plan's margin.

@@ -1,0 +1,139 @@
+Design review of the Powtick plan
+=================================
+
+The plan was reviewed before design work by reviewers who had no part in it,
+and again later by a second reading of the plan and the specification. Each
+finding below held when we checked it. The table keeps the failing case, its
+severity, the fix and the test or run that covers it. A test that a later part
+of the work brings is marked as not yet run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two single-pole stages only grow if gm_L R_L > 1. A latch share near
+       0.23 gives gm_L R_L of at most 0.85, so code 16 would not oscillate and
+       the search would clear every bit.
+     - serious
+     - Weak-inversion latch (W = 64 um, L = 0.15 um), 2.0 kOhm loads, latch
+       share 0.417 at code 0 to 0.546 at code 31.
+     - loopgain bench, rows latch_start (code 0) and nolatch_stable; startup
+       bench at codes 0 and 31; trim bench mismatch samples. Run in CI. At tt
+       gm_L R_L is 1.13 at code 0, below the 1.3 margin, so latch_start is open.
+   * - 2
+     - A coarse pass at FINE = 8 leaves only 7 fine steps on the side of the
+       residual; the neighbour of (c, 15) overflows the fine field.
+     - serious
+     - The search runs from the MSB of the 9-bit code, so the coarse bits are
+       set at FINE = 0, and the neighbours are taken on the 9-bit code with
+       carry and saturation.
+     - trim bench (benches/trim_search.ngs). The logic-bench case with a 4.5%
+       coarse step and a 0.43% fine step is not yet run (logic not built).
+   * - 3
+     - The MIM's edge growth moves a small unit twice as much as a large plate,
+       and the off switch's junction takes more, so the step falls below 0.4%
+       at ff.
+     - serious
+     - The node's fixed MIM is 59 plates of the bank's own 1 um unit cell; the
+       step is centred near 0.6% at tt with the switch included.
+     - fine_step row at every corner with mismatch. Run in CI.
+   * - 4
+     - An NMOS pair wired onto rail-to-rail latch nodes conducts backwards
+       once a node falls below its tail, so current and switching point follow
+       device ratios.
+     - serious
+     - NMOS pair into low-threshold PMOS diode loads, mirrored into a weak
+       latch and a full-swing latch, then a buffer.
+     - cml2cmos bench, row converter_headroom (least drain-to-tail voltage),
+       and the duty and idd rows. Run in CI.
+   * - 5
+     - A held imbalance decays through R_L C in about 1 ns while the bias takes
+       hundreds of ns to rise, so a symmetric ring starts from round-off or
+       never.
+     - serious
+     - Stage 1 has a hold device that takes its pair's tail while HOLD is high.
+       A timer of one unit source on 206 fF releases HOLD about 500 ns after
+       EN, once the mirrors conduct.
+     - startup bench at every corner and both temperature ends, with the delay
+       from release to the first edge. Run in CI. The planted fault (latch
+       wired as diodes) is not yet built.
+   * - 6
+     - alterparam with reset reloads the deck and restarts the ring at every
+       code step, about 130 core-minutes for the trim bench.
+     - serious for the 30-minute aim
+     - Codes are voltage sources changed with alter while one transient is
+       stopped and resumed; the ring starts from a held imbalance at the
+       operating point.
+     - CI time in the README; each run's time is in its log.
+   * - 7
+     - One window counts 102.4; gating adds up to one count and a model within
+       its own 1% row adds another, so window can fail while model passes.
+     - moderate
+     - The gate opens and closes on divided-clock edges, and the bench compares
+       the count with the model's unquantized count.
+     - window bench, rows window_tt and window. Run in CI. The model row is
+       not yet built.
+   * - 8
+     - With EN low or a stopped ring the divided domain never clocks, the stop
+       never returns and the search hangs.
+     - moderate
+     - A REF-domain time-out of WIN_CYCLES + 16 cycles records a count of 0.
+     - tests/test_window_logic.py (the logic in d_cosim with the divided clock
+       held). Run in CI. The logic-bench case at the slowest divided clock is
+       not yet run.
+   * - 9
+     - res_high_po's tc2 and its head without a temperature coefficient leave
+       under 1 point of the 6% drift design figure.
+     - moderate
+     - The drift bench trims at 27 C and 1.8 V and measures the eight supply
+       and temperature points on transistors, so no budget stands in.
+     - drift row at every process corner. Run in CI.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The latch window moves with corner, so a code range that starts the
+       ring at ff and 125 C and does not lock at ss and -40 C leaves too little
+       coarse range for ss and ff parts.
+     - serious
+     - Still open. Ideal-tail sweeps of the stage showed oscillation for latch
+       shares of 0.38 to 0.54 at ss and -40 C but only 0.50 to 0.66 at ff and
+       125 C (development runs, not kept).
+     - Own rows latch_start, coarse_range (at least 1.7) and coarse_step (at
+       most 4.5%) at every corner, from the loopgain and sweep benches. Run in
+       CI; unmet rows are on the pending list.
+   * - 11
+     - Drift of the drawn core is required but no bench measures it; the trim
+       absorbs the added delay at 27 C.
+     - serious
+     - The drawn core's configuration must carry a core_drift row (at most 8%):
+       trim the extracted core at 27 C and 1.8 V, then run the eight points at
+       every process corner, loaded by the converter.
+     - Not yet built (the core is not drawn); listed as pending.
+   * - 12
+     - The search's extra window can measure an already-counted neighbour and
+       keep a code 0.55% off while a counted code was within 0.05%.
+     - serious
+     - The trim bench keeps the code with the least error over every window
+       and counts only the neighbours not yet counted (code 0 is the only end
+       code that can be uncounted). The search logic must do the same.
+     - trim bench. Run in CI. The logic is not yet built; listed as pending.

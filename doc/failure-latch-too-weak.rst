@@ -1,0 +1,19 @@
+Ring did not oscillate below a latch share of 0.45
+==================================================
+
+Seen in the first sizing runs of the stage at tt with ideal tail currents
+(not kept): a 2 x 150 uA ring with a W = 8 um, L = 0.18 um latch and 1.8 kOhm
+loads only rang down for latch shares of 0.2 to 0.45, and at 125 C it needed
+0.5 or more.
+
+Cause. The latch ran in moderate inversion (gm/I_D near 12 per volt at 30 uA),
+so gm_L R_L stayed below 1 and the two single-pole stages had no negative
+conductance to grow from. With 270 mV of swing the pair's gain was also under
+1, so the ring is a near-linear oscillator whose frequency follows gm_P / C
+rather than the R_L C of a switching ring.
+
+Fix. The latch went to W = 64 um, L = 0.15 um (gm/I_D near 18) and the loads to
+2.0 kOhm (300 mV swing), and the pair to W = 40 um. The latch share now runs
+from 0.417 at code 0 to 0.546 at code 31. gm_L R_L is 1.13 at code 0 at tt
+(loopgain bench), still below the plan's margin of 1.3, so the row
+latch_start stays open.
