@@ -18,7 +18,7 @@ sim: check-sim-args
 
 # COARSE SWEEP AT FINE 0 AND 15
 sweep: check-sim-args
-	signoff sim $(CONFIG) sweep --corner $(CORNER)
+	signoff sim $(CONFIG) sweep --corner $(CORNER) --at both_ends=1
 
 check-sim-args:
 	@$(PYTHON) tools/check_sim_args.py --corner "$(CORNER)" --temp "$(TEMP)" --code "$(CODE)"

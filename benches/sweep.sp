@@ -1,4 +1,4 @@
-Powtick coarse sweep at FINE 0 and 15 on the whole macro
+Powtick coarse sweep on the whole macro
 .include cells/powtick_core.spice
 .include cells/powtick.spice
 .include benches/clk_load.spice
@@ -35,6 +35,12 @@ RF2 f2_src f2 1k
 RF1 f1_src f1 1k
 RF0 f0_src f0 1k
 
+* SWEEP SELECT
+* Sign-off steps FINE 0 only, plus code 31,15 for the range; make sweep sets
+* both_ends=1 to step FINE 15 at every coarse code as well
+.param both_ends=0
+VSEL both_ends 0 {both_ends}
+
 * MACRO
 * Logic idle: the clock gate is closed
 XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 0 clk divclk powtick
@@ -56,13 +62,20 @@ meas tran vsup find v(vdd) at=10n
 let vth = vsup/2
 
 * SWEEP
+meas tran both find v(both_ends) at=10n
 let coarse = 0
 while coarse < 32
   let trial = coarse*16
   source benches/code_window.ngs
-  let trial = coarse*16 + 15
-  source benches/code_window.ngs
+  if both > 0.5
+    let trial = coarse*16 + 15
+    source benches/code_window.ngs
+  end
   let coarse = coarse + 1
+end
+if tried[511] = 0
+  let trial = 511
+  source benches/code_window.ngs
 end
 
 * RANGE AND STEPS
@@ -74,13 +87,17 @@ while coarse < 31
   while fine < 16
     let here = coarse*16 + fine
     let next = here + 16
-    let base = freq[here]
-    if base < 1
-      let base = 1
-    end
-    let change = 100*abs(freq[here] - freq[next])/base
-    if change > coarse_step_pct
-      let coarse_step_pct = change
+    if tried[next] = 1
+      * A dead code on either side counts as a whole step
+      let change = 100
+      if freq[here] > 0
+        if freq[next] > 0
+          let change = 100*abs(freq[here] - freq[next])/freq[here]
+        end
+      end
+      if change > coarse_step_pct
+        let coarse_step_pct = change
+      end
     end
     let fine = fine + 15
   end
@@ -93,11 +110,9 @@ let coarse_range = 0
 if freq[511] > 0
   let coarse_range = freq[0]/freq[511]
 end
-let fine_range_pct = 100*(freq[256] - freq[271])/freq[256]
 echo "freq_code0_mhz = $&freq_code0_mhz"
 echo "freq_code511_mhz = $&freq_code511_mhz"
 echo "coarse_range = $&coarse_range"
 echo "coarse_step_pct = $&coarse_step_pct"
-echo "fine_range_pct = $&fine_range_pct"
 .endc
 .end

@@ -55,9 +55,11 @@ meas tran vsup find v(vdd) at=10n
 let vth = vsup/2
 
 source benches/trim_search.ngs
+* A ring that never started reads as 0 Hz, an error of 100%
 if best < 0
   echo "no code oscillated"
   let best = 0
+  let besterr = target
 end
 
 * FINE ENDS AT THE KEPT COARSE CODE
@@ -71,9 +73,9 @@ if tried[trial] = 0
   source benches/code_window.ngs
 end
 let index = coarse*16
-let f0 = freq[index]
+let fine_fast = freq[index]
 let index = coarse*16 + 15
-let f15 = freq[index]
+let fine_slow = freq[index]
 
 * DUTY AT THE KEPT CODE
 let trial = best
@@ -81,7 +83,13 @@ source benches/code_window.ngs
 let clock_from = tfirst
 let clock_to = tlast
 
-let fine_step_pct = 100*(f0 - f15)/15/((f0 + f15)/2)
+* No step is measured unless both fine ends run
+let fine_step_pct = 0
+if fine_fast > 0
+  if fine_slow > 0
+    let fine_step_pct = 100*(fine_fast - fine_slow)/15/((fine_fast + fine_slow)/2)
+  end
+end
 let error_pct = 100*besterr/target
 let freq_mhz = freq[best]/1e6
 let code_coarse = coarse
