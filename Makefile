@@ -24,7 +24,7 @@ check-sim-args:
 	@$(PYTHON) tools/check_sim_args.py --corner "$(CORNER)" --temp "$(TEMP)" --code "$(CODE)"
 
 # TESTS
-test: pytest signoff
+test: signoff pytest
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -68,39 +68,38 @@ echo "trim_error_pct = $&trim_error_pct"
 set best_code = "$&best"
 set trim_freq = "$&ftrim"
 set worst = 0
-* A trim that found no running code leaves nothing to compare
-if ftrim > 0
-  set temps = ( -40 -40 -40 27 27 125 125 125 )
-  set supplies = ( 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98 )
-  foreach point 1 2 3 4 5 6 7 8
-    set temp_now = $temps[$point]
-    set vdd_now = $supplies[$point]
-    let trial = $best_code
-    let vsup = $vdd_now
-    let vth = vsup/2
-    source benches/code_set.ngs
-    alter vdd dc = $vdd_now
-    option temp=$temp_now
-    delete all
-    tran 50p 250n 0 50p
-    let tfirst = -1
-    let tlast = -1
-    meas tran tfirst when v(clk)=vth rise=1 from=150n
-    meas tran tlast when v(clk)=vth rise=9 from=150n
-    let f = 0
-    if tfirst > 0
-      if tlast > tfirst
-        let f = 8/(tlast - tfirst)
-      end
-    end
-    let change = 100*abs(f - $trim_freq)/$trim_freq
-    echo "point temp $temp_now vdd $vdd_now freq_mhz $&f drift_pct $&change"
-    if change > $worst
-      set worst = "$&change"
+set temps = ( -40 -40 -40 27 27 125 125 125 )
+set supplies = ( 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98 )
+foreach point 1 2 3 4 5 6 7 8
+  set temp_now = $temps[$point]
+  set vdd_now = $supplies[$point]
+  let trial = $best_code
+  let vsup = $vdd_now
+  let vth = vsup/2
+  source benches/code_set.ngs
+  alter vdd dc = $vdd_now
+  option temp=$temp_now
+  delete all
+  tran 50p 250n 0 50p
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(clk)=vth rise=1 from=150n
+  meas tran tlast when v(clk)=vth rise=9 from=150n
+  let f = 0
+  if tfirst > 0
+    if tlast > tfirst
+      let f = 8/(tlast - tfirst)
     end
   end
-else
-  set worst = 100
+  * A trim that found no running code counts as a whole change
+  let change = 100
+  if $trim_freq > 0
+    let change = 100*abs(f - $trim_freq)/$trim_freq
+  end
+  echo "point temp $temp_now vdd $vdd_now freq_mhz $&f drift_pct $&change"
+  if change > $worst
+    set worst = "$&change"
+  end
 end
 echo "drift_pct = $worst"
 .endc

@@ -79,7 +79,7 @@ if tried[511] = 0
 end
 
 * RANGE AND STEPS
-* A dead code reads 0 and so shows as a 100% step
+* A dead code on either side counts as a whole step
 let coarse_step_pct = 0
 let coarse = 0
 while coarse < 31
@@ -87,16 +87,17 @@ while coarse < 31
   while fine < 16
     let here = coarse*16 + fine
     let next = here + 16
-    if tried[next] = 1
-      * A dead code on either side counts as a whole step
-      let change = 100
-      if freq[here] > 0
-        if freq[next] > 0
-          let change = 100*abs(freq[here] - freq[next])/freq[here]
+    if tried[here] = 1
+      if tried[next] = 1
+        let change = 100
+        if freq[here] > 0
+          if freq[next] > 0
+            let change = 100*abs(freq[here] - freq[next])/freq[here]
+          end
         end
-      end
-      if change > coarse_step_pct
-        let coarse_step_pct = change
+        if change > coarse_step_pct
+          let coarse_step_pct = change
+        end
       end
     end
     let fine = fine + 15

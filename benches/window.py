@@ -14,8 +14,9 @@ CODE = (16, 8)
 WIN_CYCLES = 16
 F_REF = 10e6
 PRESCALE = 4
-MEASURE_AT = 650e-9      # a REF rising edge once the reset synchroniser has released
-T_STOP = MEASURE_AT + (WIN_CYCLES + 8) / F_REF
+RESET_AT = 25e-9
+MEASURE_AT = 350e-9      # a REF rising edge once the reset synchroniser has released
+T_STOP = MEASURE_AT + (WIN_CYCLES + 6) / F_REF
 CORE_RUN = 400e-9
 
 RTL = ["benches/window_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
@@ -73,7 +74,7 @@ Powtick counting window on the whole macro
 VREF ref_src 0 pulse(0 {vdd} 50n 1n 1n {half - 1e-9} {1 / F_REF})
 RREF ref_src ref 50
 CREF ref 0 20f
-VRST rst_src 0 pwl(0 0 325n 0 326n {vdd})
+VRST rst_src 0 pwl(0 0 {RESET_AT} 0 {RESET_AT + 1e-9} {vdd})
 RRST rst_src rst_n 50
 VMEAS meas_src 0 pwl(0 0 {MEASURE_AT - 25e-9} 0 {MEASURE_AT - 24e-9} {vdd} {MEASURE_AT + 50e-9} {vdd} {MEASURE_AT + 51e-9} 0)
 RMEAS meas_src measure 50

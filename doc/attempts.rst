@@ -18,11 +18,16 @@ drift (at most 8%)
    steering that moves current toward the input pair when hot; it is not built
    yet.
 
+The later latch change against lock-up (W = 96 um, latch share 0.358 to 0.488)
+was not aimed at drift. With it the drift is 12.6% at tt (125 C, 1.62 V) and
+11.4% at ss (sign-off run of commit 5471889).
+
 latch_start (gm_L R_L at code 0 at least 1.3)
 ---------------------------------------------
 
 1. Latch W = 64 um at a latch share of 0.417: 1.13 at tt (loopgain bench,
    development run, not kept).
 2. Latch W = 96 um at a latch share of 0.358, lowered so that code 31 stays
-   below the latch share where the ring can lock: 1.03 at tt. The ring still
-   starts at code 0 at tt, but without the plan's margin.
+   below the latch share where the ring can lock: 1.03 at tt, 1.32 at ss and
+   0.76 at ff and 125 C (sign-off run of commit 5471889). The ring still starts
+   at code 0 at tt, but without the plan's margin, and not at ff.

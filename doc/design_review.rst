@@ -24,11 +24,13 @@ First review
        0.23 gives gm_L R_L of at most 0.85, so code 16 would not oscillate and
        the search would clear every bit.
      - serious
-     - Weak-inversion latch (W = 64 um, L = 0.15 um), 2.0 kOhm loads, latch
-       share 0.417 at code 0 to 0.546 at code 31.
+     - Weak-inversion latch (W = 96 um, L = 0.15 um), 2.0 kOhm loads, latch
+       share 0.358 at code 0 to 0.488 at code 31, below the share where a
+       latched state holds.
      - loopgain bench, rows latch_start (code 0) and nolatch_stable; startup
-       bench at codes 0 and 31; trim bench mismatch samples. Run in CI. At tt
-       gm_L R_L is 1.13 at code 0, below the 1.3 margin, so latch_start is open.
+       bench at codes 0 and 31; trim bench mismatch samples. Run in CI.
+       gm_L R_L at code 0 is 1.03 at tt, 1.32 at ss and 0.76 at ff, so
+       latch_start is open and the ring does not start at low codes at ff.
    * - 2
      - A coarse pass at FINE = 8 leaves only 7 fine steps on the side of the
        residual; the neighbour of (c, 15) overflows the fine field.
@@ -43,8 +45,8 @@ First review
        and the off switch's junction takes more, so the step falls below 0.4%
        at ff.
      - serious
-     - The node's fixed MIM is 59 plates of the bank's own 1 um unit cell; the
-       step is centred near 0.6% at tt with the switch included.
+     - The node's fixed MIM is 50 plates of the bank's own 1.1 um unit cell;
+       the step is 0.63% at tt and 0.74% at ss with the switch included.
      - fine_step row at every corner with mismatch. Run in CI.
    * - 4
      - An NMOS pair wired onto rail-to-rail latch nodes conducts backwards
@@ -117,7 +119,9 @@ Second review
      - serious
      - Still open. Ideal-tail sweeps of the stage showed oscillation for latch
        shares of 0.38 to 0.54 at ss and -40 C but only 0.50 to 0.66 at ff and
-       125 C (development runs, not kept).
+       125 C (development runs, not kept). On transistors the ring does not
+       start below about code 28 at ff and 125 C; the coarse range is 1.76 at
+       tt and 1.86 at ss.
      - Own rows latch_start, coarse_range (at least 1.7) and coarse_step (at
        most 4.5%) at every corner, from the loopgain and sweep benches. Run in
        CI; unmet rows are on the pending list.

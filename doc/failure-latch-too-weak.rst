@@ -12,8 +12,10 @@ conductance to grow from. With 270 mV of swing the pair's gain was also under
 1, so the ring is a near-linear oscillator whose frequency follows gm_P / C
 rather than the R_L C of a switching ring.
 
-Fix. The latch went to W = 64 um, L = 0.15 um (gm/I_D near 18) and the loads to
-2.0 kOhm (300 mV swing), and the pair to W = 40 um. The latch share now runs
-from 0.417 at code 0 to 0.546 at code 31. gm_L R_L is 1.13 at code 0 at tt
-(loopgain bench), still below the plan's margin of 1.3, so the row
-latch_start stays open.
+Fix. The latch went to W = 64 um, L = 0.15 um (gm/I_D near 18 per volt), the
+loads to 2.0 kOhm (300 mV swing) and the pair to W = 40 um, which started the
+ring from a latch share of about 0.38 at tt. The latch later went to W = 96 um
+when the top of the code range had to come down (see the note on lock-up).
+gm_L R_L at code 0 is now 1.03 at tt, 1.32 at ss and 0.76 at ff and 125 C
+(loopgain bench, sign-off run of commit 5471889), so the row latch_start stays
+open and the ring does not start at the low codes at ff.
