@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it,
 and again later by a second reading of the plan and the specification. Each
 finding below held when we checked it. The table keeps the failing case, its
 severity, the fix and the test or run that covers it. A test that a later part
-of the work brings is marked as not yet run.
+of the work brings is marked as not yet run. Figures are from the schematic in
+the sign-off run of commit 6f0e9b9 unless a row says otherwise.
 
 First review
 ------------

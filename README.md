@@ -132,14 +132,14 @@ in the same command (its ring output, loaded by the converter).
 
 ## CI time
 
-`.ci/run` installs pytest where it is missing, runs the project's tests and then `signoff run`, whole.
-On this 8-core machine the run of commit 5471889 took 38 min 51 s of wall time (220 CPU-minutes),
-8.9 min over the 30-minute aim. Sign-off's spec check took 2327 s of it. The window bench dominates:
-each corner simulates 3 us of the whole macro with its prescaler running, about 16 CPU-minutes, and
-those runs start after the trim, drift and start-up runs. One trim run at tt (a single sample, 12 to
+`.ci/run` installs pytest where it is missing, then runs `signoff run`, whole, and the project's tests.
+On this 8-core machine the run of commit 6f0e9b9 took 31 min 25 s of wall time (192 CPU-minutes),
+1.4 min over the 30-minute aim. Sign-off's spec check took 1880 s of it. The window bench dominates:
+each corner simulates 2.55 us of the whole macro with its prescaler running, about 16 CPU-minutes at
+tt in a development run. One trim run at tt (a single sample, 12 to
 15 windows of 60 ns after a 150 ns start) takes about 4 CPU-minutes, and the 15 trim runs of the three
-corners take about 60 CPU-minutes together. The window bench now simulates 2.55 us from reset, which took
-16 CPU-minutes at tt alone (development run), so the window still dominates.
+corners take about 60 CPU-minutes together. The earlier run of commit 5471889, with a 3 us window and
+a sign-off sweep at FINE 0 and 15, took 38 min 51 s.
 
 ## Not built yet
 
