@@ -9,7 +9,8 @@ VDD vdd 0 1.8
 IREF 0 iref 20u
 RIREF iref 0 10meg
 * Enabled from the operating point; the ring starts from a held imbalance
-VEN en vdd 0
+VEN en_src vdd 0
+REN en_src en 1k
 .ic v(xdut.xcore.s1p)=1.8 v(xdut.xcore.s1n)=1.5
 
 * CODE INPUTS
@@ -50,12 +51,6 @@ let tnow = 150n
 stop when time > $&tnow
 tran 50p 1.2u 0 50p
 source benches/trim_search.ngs
-* A ring that never started reads as 0 Hz, an error of 100%
-if best < 0
-  echo "no code oscillated"
-  let best = 0
-  let besterr = target
-end
 let ftrim = freq[best]
 let trim_error_pct = 100*besterr/target
 let trim_code = best

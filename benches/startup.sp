@@ -12,27 +12,39 @@ REN en_src en 1k
 
 * CODE
 * Coarse set per run with alter, fine at mid-range
-VC4 c4 0 0
-VC3 c3 0 0
-VC2 c2 0 0
-VC1 c1 0 0
-VC0 c0 0 0
-VF3 f3 0 {vdd}
-VF2 f2 0 0
-VF1 f1 0 0
-VF0 f0 0 0
+* 1 kOhm stands for the logic's drivers
+VC4 c4_src 0 0
+VC3 c3_src 0 0
+VC2 c2_src 0 0
+VC1 c1_src 0 0
+VC0 c0_src 0 0
+VF3 f3_src 0 {vdd}
+VF2 f2_src 0 0
+VF1 f1_src 0 0
+VF0 f0_src 0 0
+RC4 c4_src c4 1k
+RC3 c3_src c3 1k
+RC2 c2_src c2 1k
+RC1 c1_src c1 1k
+RC0 c0_src c0 1k
+RF3 f3_src f3 1k
+RF2 f2_src f2 1k
+RF1 f1_src f1 1k
+RF0 f0_src f0 1k
 
 * MACRO
 XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 0 clk divclk powtick
 XLOAD clk vdd 0 clk_load
 
 .control
-save v(clk) v(vdd) v(xdut.xcore.hold)
+save v(clk) v(vdd) v(xdut.hold)
 echo "en_at = 20.1e-9"
+* Each run ends 0.5 us past the 2 us limit, so that a slow start is still measured.
+* A ring that never settles reads as the run's length from EN.
 
 * CODE 0
-tran 50p 1.4u 0 50p
-wrdata startup_code0.dat v(clk) v(xdut.xcore.hold)
+tran 50p 2.5u 0 50p
+wrdata startup_code0.dat v(clk) v(xdut.hold)
 
 * CODE 31
 meas tran vsup find v(vdd) at=10n
@@ -41,7 +53,7 @@ alter vc3 dc = $&vsup
 alter vc2 dc = $&vsup
 alter vc1 dc = $&vsup
 alter vc0 dc = $&vsup
-tran 50p 1.4u 0 50p
-wrdata startup_code31.dat v(clk) v(xdut.xcore.hold)
+tran 50p 2.5u 0 50p
+wrdata startup_code31.dat v(clk) v(xdut.hold)
 .endc
 .end

@@ -55,12 +55,6 @@ meas tran vsup find v(vdd) at=10n
 let vth = vsup/2
 
 source benches/trim_search.ngs
-* A ring that never started reads as 0 Hz, an error of 100%
-if best < 0
-  echo "no code oscillated"
-  let best = 0
-  let besterr = target
-end
 
 * FINE ENDS AT THE KEPT COARSE CODE
 let coarse = floor(best/16)

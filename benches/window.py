@@ -1,14 +1,12 @@
 """One 1.6 us counting window on the whole macro against the model's count."""
 
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from powtick import measure, spice  # noqa: E402
+from powtick import icarus, measure, post, spice  # noqa: E402
 
 CODE = (16, 8)
 WIN_CYCLES = 16
@@ -18,9 +16,6 @@ RESET_AT = 25e-9
 MEASURE_AT = 350e-9      # a REF rising edge once the reset synchroniser has released
 T_STOP = MEASURE_AT + (WIN_CYCLES + 6) / F_REF
 CORE_RUN = 400e-9
-
-RTL = ["benches/window_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
-       "rtl/powtick_window.sv", "rtl/powtick_logic.sv"]
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -125,33 +120,25 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # LOGIC IMAGE
-    # ngspice waits forever on a missing image, so it is checked before the run
-    if shutil.which("iverilog") is None:
-        raise spice.SpiceError("iverilog is not on PATH")
-    image = folder / "window_cosim.vvp"
-    image.unlink(missing_ok=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in RTL],
-                   check=True)
-    if not image.is_file():
-        raise spice.SpiceError("iverilog wrote no image")
+    icarus.build_image(folder / "window_cosim.vvp")
 
     # MODEL'S FREQUENCY
     # Until the model's equations land, the model's frequency is the core's own
     # at this code and corner, from the ring's differential output.
     spice.run(core_deck(env), folder, "core")
-    time, waves = measure.load_wrdata(folder / "ring.dat", ["ring"])
+    time, waves = post.vectors("ring.dat", ["ring"], folder)
     start = CORE_RUN - 250e-9
     core_freq = measure.frequency(time, waves["ring"], 0.0, start=start)
 
     # WINDOW ON TRANSISTORS
     spice.run(window_deck(env), folder, "window")
     names = ["done"] + [f"count{bit}" for bit in range(12)]
-    time, waves = measure.load_wrdata(folder / "window.dat", names)
+    time, waves = post.vectors("window.dat", names, folder)
     if waves["done"][-1] < 0.8 * env["vdd"]:
         raise spice.SpiceError("the window never completed: done is low at the end")
     count = measure.count_from_bits([waves[f"count{bit}"][-1] for bit in range(12)],
                                    high=env["vdd"])
-    time, waves = measure.load_wrdata(folder / "divclk.dat", ["divclk"])
+    time, waves = post.vectors("divclk.dat", ["divclk"], folder)
     div_freq = measure.frequency(time, waves["divclk"], env["vdd"] / 2,
                                  start=MEASURE_AT, stop=MEASURE_AT + WIN_CYCLES / F_REF)
 
@@ -165,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, subprocess.CalledProcessError) as error:
-        print(f"window bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(post.run(main, "window bench"))

@@ -1,6 +1,7 @@
 .subckt powtick VDD VSS IREF EN C4 C3 C2 C1 C0 F3 F2 F1 F0 GATE CLK DIVCLK
 
-XCORE IREF EN C4 C3 C2 C1 C0 F3 F2 F1 F0 OUTP OUTN VBN VDD VSS powtick_core
+XBIAS IREF EN VBN VBC HOLD VDD VSS powtick_bias
+XCORE VBN VBC HOLD C4 C3 C2 C1 C0 F3 F2 F1 F0 OUTP OUTN VDD VSS powtick_core
 XCONV OUTP OUTN VBN EN CLK VDD VSS powtick_cml2cmos
 
 * CLOCK GATE AND PRESCALER

@@ -1,6 +1,4 @@
-.subckt powtick_core IREF EN C4 C3 C2 C1 C0 F3 F2 F1 F0 OUTP OUTN VBN VDD VSS
-
-XBIAS IREF EN VBN VBC HOLD VDD VSS powtick_bias
+.subckt powtick_core VBN VBC HOLD C4 C3 C2 C1 C0 F3 F2 F1 F0 OUTP OUTN VDD VSS
 
 * RING
 * Stage 2 feeds back crossed, which gives the inversion that a two-stage ring needs

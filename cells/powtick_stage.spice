@@ -1,19 +1,19 @@
 .subckt powtick_stage INP INN OUTP OUTN TP TL HOLD VDD VSS
 
 * LOADS
-* 2.0 kOhm each (346 Ohm head plus 5.1 squares of body), 300 mV swing at 150 uA
-XRP VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=4.85
-XRN VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=4.85
+* 1.82 kOhm each (346 Ohm head plus 4.32 squares of body), 360 mV of swing at the 198 uA tail
+XRP VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=4.32
+XRN VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=4.32
 
 * INPUT PAIR
-* Wide for weak inversion, so that gm over C sets the ring frequency with the most gain per microamp
-XMPP OUTN INP TP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMPN OUTP INN TP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Weak inversion for gm per microamp; L = 0.25 um keeps its output resistance from loading R_L
+XMPP OUTN INP TP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.44 pd=31.74 ps=39.68
+XMPN OUTP INN TP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=6 ad=4.35 as=5.44 pd=31.74 ps=39.68
 
 * CROSS-COUPLED PAIR
-* Deep weak inversion: gm_L R_L must exceed 1 at the lowest latch share
-XMLP OUTN OUTP TL VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
-XMLN OUTP OUTN TL VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+* Deep weak inversion with L = 0.25 um for gm/I_D near 1/(n U_T): gm_L R_L about 1.4 at a share of 0.35
+XMLP OUTN OUTP TL VSS sky130_fd_pr__nfet_01v8 w=64 l=0.25 nf=8 ad=9.28 as=10.83 pd=66.32 ps=77.37
+XMLN OUTP OUTN TL VSS sky130_fd_pr__nfet_01v8 w=64 l=0.25 nf=8 ad=9.28 as=10.83 pd=66.32 ps=77.37
 
 * START-UP HOLD
 * Gate 0.15 V above the pair's, so it takes most of the pair's tail while HOLD is high

@@ -8,6 +8,10 @@ class MeasureError(ValueError):
     """A waveform or reading that cannot give a valid measurement."""
 
 
+class NotSettled(MeasureError):
+    """A clock with too few cycles, or still moving at the end of the signal."""
+
+
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
@@ -152,12 +156,17 @@ def settle_time(time, value, level, start, rel_tol):
     if not rel_tol > 0:
         raise MeasureError(f"rel_tol must be positive, not {rel_tol}")
     rising = _window(crossings(time, value, level, "rise"), start, None)
+    return _settled(rising, rel_tol)[0] - start
+
+
+def _settled(rising, rel_tol):
+    """(first rising crossing of the settled clock, final frequency), or NotSettled."""
 
     # final frequency
     quarter = rising.size // 4
     if quarter < 5:
-        raise MeasureError(
-            f"{rising.size} rising crossings after {start}, the last quarter holds "
+        raise NotSettled(
+            f"{rising.size} rising crossings, the last quarter holds "
             f"{max(quarter - 1, 0)} cycles, at least 4 needed"
         )
     tail = rising[-quarter:]
@@ -167,11 +176,34 @@ def settle_time(time, value, level, start, rel_tol):
     cycle = 1.0 / np.diff(rising)
     outside = np.flatnonzero(np.abs(cycle - final) > rel_tol * final)
     if outside.size == 0:
-        return rising[0] - start
+        return rising[0], final
     last = outside[-1]
     if last == cycle.size - 1:
-        raise MeasureError(f"last cycle is {cycle[-1]:.6g} Hz, not within {rel_tol} of {final:.6g} Hz")
-    return rising[last + 1] - start
+        raise NotSettled(f"last cycle is {cycle[-1]:.6g} Hz, not within {rel_tol} of {final:.6g} Hz")
+    return rising[last + 1], final
+
+
+def startup_time(time, value, level, start, rel_tol):
+    """Time from start until the clock settles as in settle_time, or to the end of the signal.
+
+    A clock that has not started, has not settled, or has stopped for more
+    than two final periods by the end of the signal gets the time from start
+    to its end, so that a ring that never runs reads as slow, not as missing.
+    """
+    if not rel_tol > 0:
+        raise MeasureError(f"rel_tol must be positive, not {rel_tol}")
+    time, value = _check_signal(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start} lies outside the signal [{time[0]}, {time[-1]})")
+    rising = _window(crossings(time, value, level, "rise"), start, None)
+
+    try:
+        settled, final = _settled(rising, rel_tol)
+    except NotSettled:
+        return time[-1] - start
+    if time[-1] - rising[-1] > 2 / final:
+        return time[-1] - start
+    return settled - start
 
 
 # DIGITAL READOUT

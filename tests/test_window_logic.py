@@ -1,26 +1,21 @@
 """The window logic in ngspice's d_cosim with ideal clocks: one window and the time-out."""
 
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from powtick import spice
+from powtick import icarus, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["benches/window_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
-       "rtl/powtick_window.sv", "rtl/powtick_logic.sv"]
 
 
 @pytest.fixture(scope="module")
 def log(tmp_path_factory):
-    for tool in ("iverilog", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
     folder = tmp_path_factory.mktemp("window_logic")
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "window_cosim.vvp")]
-                   + [str(ROOT / path) for path in RTL], check=True)
+    icarus.build_image(folder / "window_cosim.vvp")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     return spice.run((ROOT / "benches/window_logic.sp").read_text(), folder, "window_logic")
 
@@ -37,3 +32,29 @@ def test_time_out_records_zero_without_a_divided_clock(log):
 
 def test_no_unknown_output_bits(log):
     assert spice.printed(log, "unknown_bits") == 0
+
+
+# IMAGE BUILD
+
+def test_image_is_rebuilt_in_place(tmp_path):
+    image = tmp_path / "window_cosim.vvp"
+    image.write_text("stale")
+    assert icarus.build_image(image) == image
+    assert image.read_bytes().startswith(b"#!")
+
+
+def test_missing_rtl_fails_without_an_image(tmp_path):
+    image = tmp_path / "window_cosim.vvp"
+    image.write_text("stale")
+    with pytest.raises(spice.SpiceError, match="not_there.sv"):
+        icarus.build_image(image, icarus.RTL + ["rtl/not_there.sv"])
+    assert not image.exists()
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken(input a\n")
+    image = tmp_path / "broken.vvp"
+    with pytest.raises(spice.SpiceError, match="iverilog exited"):
+        icarus.build_image(image, [str(broken)])
+    assert not image.exists()
