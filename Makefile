@@ -10,7 +10,7 @@ comma := ,
 COARSE := $(word 1,$(subst $(comma), ,$(CODE)))
 FINE := $(word 2,$(subst $(comma), ,$(CODE)))
 
-.PHONY: sim sweep test pytest signoff check-sim-args
+.PHONY: sim sweep test pytest signoff check-sim-args layout layout-netlist layout-gds layout-png
 
 # WHOLE MACRO AT ONE CODE
 sim: check-sim-args
@@ -24,10 +24,29 @@ check-sim-args:
 	@$(PYTHON) tools/check_sim_args.py --corner "$(CORNER)" --temp "$(TEMP)" --code "$(CODE)"
 
 # TESTS
-test: signoff pytest
+# Both configurations read the drawn core's GDS and folded netlist from build/
+test: layout-netlist signoff pytest
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/powtick_core.toml
+
+# DRAWN CORE
+# With -D extracted= signoff writes Magic's own netlist, which the fold reads
+layout: layout-netlist
+	signoff run signoff/powtick_core.toml
+
+layout-netlist: layout-gds
+	signoff extract signoff/powtick_core.toml -D extracted= powtick_core
+	$(PYTHON) -m powtick.fold build/extracted/powtick_core.spice build/extracted/powtick_core.folded.spice
+
+layout-gds:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/powtick_core.py build/layout/powtick_core.gds
+
+# Picture of the drawn core for the README
+layout-png: layout-gds
+	$(PYTHON_EXE) tools/snap_layout.py build/layout/powtick_core.gds doc/layout_core.png 900

@@ -75,11 +75,11 @@ foreach point 1 2 3 4 5 6 7 8
   alter vdd dc = $vdd_now
   option temp=$temp_now
   delete all
-  tran 50p 250n 0 50p
+  tran 50p 150n 0 50p
   let tfirst = -1
   let tlast = -1
-  meas tran tfirst when v(clk)=vth rise=1 from=150n
-  meas tran tlast when v(clk)=vth rise=9 from=150n
+  meas tran tfirst when v(clk)=vth rise=1 from=90n
+  meas tran tlast when v(clk)=vth rise=9 from=90n
   let f = 0
   if tfirst > 0
     if tlast > tfirst

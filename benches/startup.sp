@@ -39,21 +39,25 @@ XLOAD clk vdd 0 clk_load
 .control
 save v(clk) v(vdd) v(xdut.hold)
 echo "en_at = 20.1e-9"
-* Each run ends 0.5 us past the 2 us limit, so that a slow start is still measured.
-* A ring that never settles reads as the run's length from EN.
+* A ring that runs steadily by 1.0 or 1.4 us ends there. Any other run goes on to
+* 2.5 us, 0.5 us past the limit, so that a slow start is still measured and a ring
+* that never settles reads as the run's length from EN.
 
 * CODE 0
+stop when time > 1.0u
 tran 50p 2.5u 0 50p
+source benches/startup_steady.ngs
 wrdata startup_code0.dat v(clk) v(xdut.hold)
 
 * CODE 31
-meas tran vsup find v(vdd) at=10n
 alter vc4 dc = $&vsup
 alter vc3 dc = $&vsup
 alter vc2 dc = $&vsup
 alter vc1 dc = $&vsup
 alter vc0 dc = $&vsup
+stop when time > 1.0u
 tran 50p 2.5u 0 50p
+source benches/startup_steady.ngs
 wrdata startup_code31.dat v(clk) v(xdut.hold)
 .endc
 .end

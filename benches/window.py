@@ -36,7 +36,6 @@ def macro_lines(env, gate):
     return f"""\
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/cells/powtick_core.spice
 .include {ROOT}/cells/powtick.spice
 .include {ROOT}/benches/clk_load.spice
 

@@ -1,33 +1,144 @@
-.subckt powtick_bias IREF EN VBN VBC HOLD VDD VSS
+.subckt powtick_bias_core IREF EN VBN VBC HOLD VDD VSS VA VG
 
 * ENABLE
-XIEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* With EN low the reference is shunted to VSS, so every mirror and the ring are off
+XIEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFERENCE
+* With EN low the reference is shunted to VSS, so every mirror of it is off
 XMOFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A unit w=0.42 l=4 carries 0.625 uA of the 20 uA
+XMR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* REFERENCE DIODE
-* 32 base devices at 20 uA; a base device w=0.42 l=4 on VBN sinks 0.625 uA
-XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Gate filter for the mirrors, about 10 ns with their 5 pF of gate
-XRF IREF VBN VSS sky130_fd_pr__res_high_po w=1 l=5
+* BETA MULTIPLIER
+* I_P = n U_T ln(8) / R_B is 2.5 uA at tt. W/L = 40 keeps M1 and M2 in weak inversion.
+XM1 N1 VA VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 N2 VG RS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC1 VA VNC N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 VP VNC N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R_B is cut into segments near the length of the stage loads, so that its corner and tempco, head included, follow theirs
+XRB1 RS RB1 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=1 l=4.92
+XRB14 RB13 VSS VSS sky130_fd_pr__res_high_po w=1 l=4.92
+* The PMOS unit w=2 l=0.5 carries 0.625 uA. It is a standard device rather than a low-threshold one, because
+* its larger Vsg keeps the diode-side cascode in saturation when hot.
+XP1 P1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 P2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC1 VA VPC P1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC2 VP VPC P2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAOFF VA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPOFF VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CASCODE GATE
-* 5 uA through one base device as a diode gives about 1.24 V, leaving the unit sources 0.47 V of drain
-XMC1 PB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPC1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPC2 VBC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2 VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPOFF PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CASCODE GATES
+* Both come from the reference. Taken from VP, VNC closes a local loop through the NMOS cascodes that rings
+* near 20 MHz. Taken from VA, VPC can sit high with VP low, a second off state that the kicker does not see.
+XVNN VNX IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVNX VNX VNX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVNP VNC VNX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVND VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVPN VPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVPD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* START-UP
+* The kicker lifts VA until a copy of I_P outweighs 0.16 uA of the reference and SD rises to VDD
+XSS SD VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN SD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSR SD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKS KS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKA VA SD KS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* UNIT CURRENT
+* The subtracted share is the drift knob. out_units copies of the PMOS unit (0.625 uA at tt) feed
+* diode_units unit sources, less flat_units units of the reference. The unit current at tt is
+* 0.625 uA (out_units - flat_units) / diode_units = 1.18 uA, and the share is flat_units / 17, set from drift runs.
+* flat_units must be 1 or more; for no subtraction XSUB and XSUBB are removed.
+.param out_units=21 flat_units=4 diode_units=9
+XPO PO VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m={out_units} mult={out_units} ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPOC VBN VPC PO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={out_units} mult={out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUB VBN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={flat_units} mult={flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD MD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={diode_units} mult={diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Always on, so that the diode sees the same drop as the boost diode behind its switch
+XMDP VBN VSS MD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN VBN VDD MD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* CASCODE GATE OF THE UNIT SOURCES
+* The unit sources keep about 0.5 V of drain at tt and 0.42 V when hot
+XBCP VBC VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBCC VBC VBC BCS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBCD BCS BCS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=24 mult=24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BOOST
+* Until shortly before HOLD falls, three more copies of the output, its diode, its flat share and the
+* VBC stack run in parallel, so VBN and VBC settle four times faster at the same per-unit current.
+* Each group is cut at its drain and its gate by transmission gates, which must pass 0.8 V at 1.62 V and
+* -40 C. The pull-downs close two gate delays after the gates open.
+XBG1 BG BST VP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBG2 BG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPOB POB BG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m={3*out_units} mult={3*out_units} ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPOBC PBC VPC POB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={3*out_units} mult={3*out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOBP VBN BSTB PBC VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPOBN VBN BST PBC VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPOBL PBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDGP DG BSTB VBN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDGN DG BST VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDGL DG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDB MDB DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={3*diode_units} mult={3*diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDBP VBN BSTB MDB VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDBN VBN BST MDB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDBL MDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGP SG BSTB IREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGN SG BST IREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSGL SG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUBB SUBB SG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={3*flat_units} mult={3*flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUBP VBN BSTB SUBB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUBN VBN BST SUBB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSUBL SUBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBCB VBC BG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBCBS VBC BSTB BCT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBCBC BCT BCT BCSB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBCBD BCSB BCSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=72 mult=72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START-UP HOLD TIMER
-* One base device discharges 206 fF from VDD once the mirrors conduct, so HOLD falls about 500 ns after EN
-XPT TMR EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNT TMR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCT TMR VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Long first inverter limits the crowbar current on the slow ramp
-XI1P REL TMR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI1N REL TMR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI2P HOLD REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI2N HOLD REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Two timers in turn, each a unit on VBN discharging a MIM from VDD. The first ends the boost, and the
+* second gives VBN time to recover from the boost's end before HOLD falls. Both scale with the unit current.
+XPT TMR EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT TMR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT TMR VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* Long first inverters limit the crowbar current on the slow ramps
+XB1P BREL TMR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB1N BREL TMR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB2P BH BREL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB2N BH BREL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The PMOS that are off while EN is low are 0.35 um long, to keep their leakage down at ff and 125 C
+XB3P BSTB BH VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB3N BSTB BH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB4P BST BSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB4N BST BSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB5P PD BST VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XB5N PD BST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XB6P PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB6N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT2 TMR2 BSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT2 TMR2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT2 TMR2 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XI1P REL TMR2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1N REL TMR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P HOLD REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N HOLD REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends powtick_bias_core
+
+.subckt powtick_bias IREF EN VBN VBC HOLD VDD VSS
+* The loop closes here: M2's gate joins the M1 side, and the bias bench opens it at this point
+XCORE IREF EN VBN VBC HOLD VDD VSS VA VA powtick_bias_core
 .ends powtick_bias

@@ -2,7 +2,7 @@
 
 * FIXED MIM
 * Same 1.1 um unit plate as the switched bits, so the step tracks the cap corner
-XCF NODE VSS sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=60 mult=60
+XCF NODE VSS sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=42 mult=42
 
 * SWITCHED UNITS
 XC0A NODE B0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1

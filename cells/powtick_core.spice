@@ -13,10 +13,4 @@ XB1N S1N F3 F2 F1 F0 VSS powtick_capbank
 XB2P OUTP F3 F2 F1 F0 VSS powtick_capbank
 XB2N OUTN F3 F2 F1 F0 VSS powtick_capbank
 
-* WIRE LOADS
-* Estimated until the core is drawn: ring nodes about 60 um of metal 2 each
-CW1P S1P VSS 8f
-CW1N S1N VSS 8f
-CW2P OUTP VSS 8f
-CW2N OUTN VSS 8f
 .ends powtick_core

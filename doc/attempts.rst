@@ -8,6 +8,10 @@ an analysis show it out of reach.
 drift (at most 8%)
 ------------------
 
+The row is met since the second circuit (beta-multiplier bias, W = 64 um
+latch with L = 0.25 um). The runs below record the first circuit's misses and
+the two settings of the subtracted share that the plan asks for.
+
 1. Latch W = 64 um, latch share 0.417 to 0.546, 2.0 kOhm loads, fixed MIM of
    59 units of 1 um. Run: ``signoff sim signoff/powtick.toml drift --corner tt``
    (development run of this design, not kept). Trimmed to code 18,2 at
@@ -22,8 +26,23 @@ The later latch change against lock-up (W = 96 um, latch share 0.358 to 0.488)
 was not aimed at drift. With it the drift is 12.6% at tt (125 C, 1.62 V) and
 11.4% at ss (sign-off run of commit 5471889).
 
+2. Second circuit, beta-multiplier bias with a subtracted share of 2/17
+   (0.12). Run: ``signoff sim signoff/powtick.toml drift --corner tt``
+   (development run, not kept). Trimmed to code 14,1 at 256.49 MHz; worst
+   drift 3.55% at 125 C and 1.8 V, +1.58% at -40 C and 1.62 V.
+3. The same with a subtracted share of 4/17 (0.235), the value kept. Same
+   command (development run, not kept). Worst drift 3.55% at 125 C and 1.8 V,
+   +1.12% at -40 C and 1.62 V. The share moved the cold points and not the
+   hot ones: with this stage the frequency follows 1 / (R_L C) times a
+   function of the swing over n U_T, and a larger current raises both gm_P
+   and the latch's strength, so the R_L tempco (+6% at 125 C) sets the hot
+   point.
+
 latch_start (gm_L R_L at code 0 at least 1.3)
 ---------------------------------------------
+
+The row is met since the second circuit. The first two attempts were on the
+first circuit.
 
 1. Latch W = 64 um at a latch share of 0.417: 1.13 at tt (loopgain bench,
    development run, not kept).
@@ -31,3 +50,8 @@ latch_start (gm_L R_L at code 0 at least 1.3)
    below the latch share where the ring can lock: 1.03 at tt, 1.32 at ss and
    0.76 at ff and 125 C (sign-off run of commit 5471889). The ring still starts
    at code 0 at tt, but without the plan's margin, and not at ff.
+3. Second circuit: latch W = 64 um, L = 0.25 um, 360 mV of swing, share
+   0.363 at code 0, tail current from the beta-multiplier bias. gm_L R_L at
+   code 0 is 1.40 at tt, 1.32 at ss (-40 C) and 1.41 at ff (125 C)
+   (``signoff sim signoff/powtick.toml loopgain``, development runs, not
+   kept). Met at every corner.

@@ -142,3 +142,76 @@ Second review
        and counts only the neighbours not yet counted (code 0 is the only end
        code that can be uncounted). The search logic must do the same.
      - trim bench. Run in CI. The logic is not yet built; listed as pending.
+
+Third review
+------------
+
+A third reading covered the revised plan together with the first circuit's
+measured figures. Figures in this table are from development runs of the
+second circuit (``signoff sim`` at one corner, one sample, not kept) unless a
+row names a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A flat reference share added to a T/R tail makes the hot corner slower
+       and lowers gm_L R_L at ff and 125 C.
+     - serious
+     - The unit current now comes from a weak-inversion beta multiplier on
+       res_high_po (I_P = n U_T ln 8 / R_B), scaled up and less a flat share
+       of the reference (flat_units / 17 of the unit current at tt). With the
+       new stage the frequency follows 1 / (R_L C) more than gm_P / C, so the
+       share mostly moves the cold points. Drift at tt was 3.55% (125 C) with a
+       share of 0.12 and 3.55% with 0.235, while the -40 C, 1.62 V point went
+       from +1.58% to +1.12%; 0.235 was kept. doc/attempts.rst keeps both runs.
+     - drift row at every corner, bias bench (bias_start, bias_loop). Run in
+       CI.
+   * - 14
+     - At ff and 27 C coarse 16 (share 0.425) stopped after a code step, so a
+       window from 0.33 leaves too little coarse range for ss and ff parts.
+     - serious
+     - The latch went to W = 64 um with L = 0.25 um and the loads to 360 mV
+       of swing, so gm_L R_L at code 0 is 1.40 at tt, 1.32 at ss and 1.41 at
+       ff with the new bias. A ladder of rings started from a latched state
+       (benches/lockup.sp) found no static lock up to a share of 0.667 at tt
+       and at ff at -40, 27 and 125 C, so the top of the window went to 0.548
+       (codes run from 0.363 to 0.548) and the range at 27 C is 2.29 at tt,
+       2.32 at ss and 2.26 at ff. The stop at 0.425 was not reproduced on the
+       new latch; with the old latch and a T/R reference at ff and 27 C the
+       ring also ran at codes 8 to 20 from the same start, so it was not a
+       latched state of the ring. No range bit was needed.
+     - lockup_margin row (at least 0.03 above code 31, every corner at both
+       temperature ends, 5 samples), coarse_range at 27 C, trim27_error. Run
+       in CI.
+   * - 15
+     - The extracted core has one MOS per drawn gate, about 1,100, which
+       slows the window run and the trims several times.
+     - serious
+     - Grouped cascodes are single wide devices in the schematic, and the
+       drawing keeps the simulated device count near the schematic's.
+     - CI time and the per-bench CPU table in the README.
+   * - 16
+     - With the latch wired as diodes the startup bench stopped with an
+       error, and its 1.4 us run could not show a legal 1.5 us start-up.
+     - moderate
+     - The planted fault (tests/faults/stage_latch_diodes.patch) is aimed at
+       the loopgain bench's latch_start row. The startup deck ends at 1.0 or
+       1.4 us only when CLK is already steady there, and otherwise runs to
+       2.5 us; a ring that never starts prints the run's length as a failing
+       figure.
+     - Fault stage_latch_diodes; tests/test_startup.py (stopped and late
+       rings) and tests/test_startup_steady.py (the early end). Run in CI.
+   * - 17
+     - Grouped unit sources written with m and no mult share one mismatch
+       draw, so the share's spread was about ten times too wide.
+     - moderate
+     - Every group of matched units carries mult equal to m (steering, bank,
+       bias, converter, lock-up ladder).
+     - trim, duty and lockup_margin rows with 5 samples. Run in CI.
