@@ -50,3 +50,9 @@ layout-gds:
 # Picture of the drawn core for the README
 layout-png: layout-gds
 	$(PYTHON_EXE) tools/snap_layout.py build/layout/powtick_core.gds doc/layout_core.png 900
+
+# CROSSINGS
+# Outside CI. The figures and commands are written to runs/crossings
+.PHONY: crossings
+crossings:
+	sh runs/crossings/run.sh
