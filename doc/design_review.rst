@@ -6,7 +6,8 @@ and again later by a second reading of the plan and the specification. Each
 finding below held when we checked it. The table keeps the failing case, its
 severity, the fix and the test or run that covers it. A test that a later part
 of the work brings is marked as not yet run. Figures are from the schematic in
-the sign-off run of commit 6f0e9b9 unless a row says otherwise.
+the sign-off run of commit 6f0e9b9 unless a row says otherwise; rows 10, 11 and the third review
+give the second circuit's figures.
 
 First review
 ------------
@@ -118,22 +119,23 @@ Second review
        ring at ff and 125 C and does not lock at ss and -40 C leaves too little
        coarse range for ss and ff parts.
      - serious
-     - Still open. Ideal-tail sweeps of the stage showed oscillation for latch
-       shares of 0.38 to 0.54 at ss and -40 C but only 0.50 to 0.66 at ff and
-       125 C (development runs, not kept). On transistors the ring does not
-       start below about code 28 at ff and 125 C; the coarse range is 1.76 at
-       tt and 1.86 at ss.
-     - Own rows latch_start, coarse_range (at least 1.7) and coarse_step (at
-       most 4.5%) at every corner, from the loopgain and sweep benches. Run in
-       CI; unmet rows are on the pending list.
+     - The tail current now scales as T/R from a beta multiplier on the loads'
+       own material (finding 13), and the latch went to W = 64 um, L = 0.25 um
+       with 360 mV of swing, so gm_L R_L at code 0 is 1.32 to 1.41 over the
+       three corners and 1.36 to 1.43 at the crossings (development runs and
+       doc/crossings.rst). The share window is 0.363 to 0.548, and the coarse
+       range at 27 C is 2.26 to 2.32.
+     - Own rows latch_start, lockup_margin, coarse_range (at least 1.9 at
+       27 C) and coarse_step (at most 4.5%) at every corner. Run in CI.
    * - 11
      - Drift of the drawn core is required but no bench measures it; the trim
        absorbs the added delay at 27 C.
      - serious
-     - The drawn core's configuration must carry a core_drift row (at most 8%):
-       trim the extracted core at 27 C and 1.8 V, then run the eight points at
-       every process corner, loaded by the converter.
-     - Not yet built (the core is not drawn); listed as pending.
+     - The core's cell entry in signoff/powtick.toml has its layout and its
+       folded extraction, so every row there, drift included, runs on the
+       extracted core at every corner; the core's own configuration keeps the
+       core_trim row.
+     - drift row on the extracted core. Run in CI.
    * - 12
      - The search's extra window can measure an already-counted neighbour and
        keep a code 0.55% off while a counted code was within 0.05%.

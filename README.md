@@ -37,8 +37,9 @@ about 65 fF of wiring on each ring node, so the fixed MIM went to 42 units, and 
 `signoff/powtick.toml` now runs on the extracted core (see Drawn core); the sign-off run of the final
 commit is reported in the work's closing note. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
 resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. Each row names its run:
-"sign-off" is `signoff run signoff/powtick.toml` on the circuits of commit 2 below, run in a copy of
-the working tree before the documents were written (trim bench, 5 mismatch samples a corner);
+"sign-off" is `signoff run signoff/powtick.toml` on a copy of the working tree with the schematic
+core (60 fixed units, the converter before its tail went to 17 units), stopped after the trim,
+drift and macro benches had finished (the trim bench runs 5 mismatch samples a corner);
 "development" is `signoff sim signoff/powtick.toml BENCH` at one corner and one sample on the same
 circuits, not kept.
 
@@ -48,7 +49,9 @@ circuits, not kept.
 | Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.5 to 51.2 | 49.3 to 51.2 | 51.1 (sample 2) | 47 to 53 (stretch 48.5 to 51.5) | sign-off |
 | Fine step at the trimmed coarse code, 5 samples (%) | 0.62 to 0.64 | 0.68 to 0.70 | 0.55 (sample 2) | 0.4 to 0.8 | sign-off |
 | Trimmed code (coarse, fine), one sample | 14,1 | 3,0 | 23,1 | | development |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.55 (125 C) | | | 8 (stretch 4) | development |
+| Error of the 27 C, 1.8 V trim, no mismatch (%) | 0.15 | 0.33 | 0.13 | 0.5 | sign-off |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.55 | 3.25 | 4.08 | 8 (stretch 4) | sign-off |
+| Supply current at code 16,8, logic idle (uA); with EN low | 570; 0.006 | | | 800 | sign-off |
 | Start-up from EN to 1% of final frequency, worst of codes 0 and 31 (us) | 0.50 at -40 C, 1.31 at 125 C | 0.68 at -40 C, 0.56 at 125 C | 0.43 at -40 C, 0.39 at 125 C | 2 | development |
 | gm_L R_L at coarse codes 0, 16 and 31 | 1.40, 1.75, 2.06 | 1.32, 1.63, 1.93 | 1.41, 1.76, 2.08 | 1.3 at code 0 (own row) | development |
 | Frequency at code 0,0 and 31,15 at 27 C (MHz) | 345.7 and 150.8 | 274.0 and 118.3 | 446.6 and 197.8 | | development |
