@@ -60,6 +60,12 @@ circuits, not kept.
 | Bias start-up (us), loop gain | 0.27 to 0.36, 0.35 | | | 2, 0.8 | development |
 | Converter alone: duty and current at 256 MHz | 50.1%, 125 uA | 49.8%, 85 uA | 50.4%, 199 uA | own rows | development |
 
+On the extracted core, the unfinished `.ci/run` of commit 21f977a (a clean clone, stopped by the end
+of the work during its window bench) printed: trim error tt 0.15 to 0.42%, ss 0.22 to 0.38%, ff 0.08 to
+0.30% over 5 mismatch samples; fine step 0.48 to 0.64%; duty 48.0 to 51.1%; 27 C trim error 0.04 to
+0.13%; drift 3.30% at tt; start-up 0.42 to 0.68 us. 256 MHz falls at coarse 15 to 16 at tt on the
+extracted core.
+
 The start-up at tt and 125 C in the table was measured before the startup deck's early end was
 tightened, on the 100 ps step that made CLK's per-cycle frequency jitter by about 1%; the runs at
 ss and ff used the present deck (50 ps, ends at the first steady pause).
