@@ -54,4 +54,8 @@ first circuit.
    0.363 at code 0, tail current from the beta-multiplier bias. gm_L R_L at
    code 0 is 1.40 at tt, 1.32 at ss (-40 C) and 1.41 at ff (125 C)
    (``signoff sim signoff/powtick.toml loopgain``, development runs, not
-   kept). Met at every corner.
+   kept). Met at every corner with the subtracted share of 2/17.
+4. The same with the subtracted share of 4/17 kept for drift, on the extracted
+   core: 1.41 at tt, 1.27 at ss and 1.45 at ff (unfinished ``.ci/run`` of
+   commit 21f977a). The larger share lowers the current at ss and -40 C, and
+   with it the swing, so code 0 misses 1.3 there. The row is pending again.
