@@ -41,8 +41,9 @@ was not aimed at drift. With it the drift is 12.6% at tt (125 C, 1.62 V) and
 latch_start (gm_L R_L at code 0 at least 1.3)
 ---------------------------------------------
 
-The row is met since the second circuit. The first two attempts were on the
-first circuit.
+The row was met on the second circuit's schematic with a subtracted share of
+2/17, and is missed at ss with the 4/17 kept for drift (attempt 4). The first
+two attempts were on the first circuit.
 
 1. Latch W = 64 um at a latch share of 0.417: 1.13 at tt (loopgain bench,
    development run, not kept).

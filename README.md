@@ -72,9 +72,10 @@ ss and ff used the present deck (50 ps, ends at the first steady pause).
 
 What these numbers say about the plan:
 
-- The beta-multiplier bias holds gm_L R_L at code 0 between 1.32 (ss, -40 C) and 1.41 (ff, 125 C),
-  against 0.76 to 1.32 with the fixed tail of the first circuit, so the ring runs at every code and
-  corner.
+- The beta-multiplier bias holds gm_L R_L at code 0 between 1.32 (ss, -40 C) and 1.41 (ff, 125 C)
+  with a subtracted share of 2/17, against 0.76 to 1.32 with the fixed tail of the first circuit, so
+  the ring runs at every code and corner. With the 4/17 kept for drift, the extracted core gives 1.27
+  at ss (latch_start is pending again) and 1.41 and 1.45 at tt and ff.
 - No static lock-up was found up to a latch share of 0.667 at tt and ff, so the share window could
   grow to 0.363 to 0.548, and the coarse range is 2.26 to 2.32 at 27 C. 256 MHz falls at coarse 14 to
   15 at tt, in the lower half of the codes.
