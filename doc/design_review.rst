@@ -122,8 +122,10 @@ Second review
      - The tail current now scales as T/R from a beta multiplier on the loads'
        own material (finding 13), and the latch went to W = 64 um, L = 0.25 um
        with 360 mV of swing, so gm_L R_L at code 0 is 1.32 to 1.41 over the
-       three corners and 1.36 to 1.43 at the crossings (development runs and
-       doc/crossings.rst). The share window is 0.363 to 0.548, and the coarse
+       three corners with a subtracted share of 2/17 and 1.36 to 1.43 at the
+       crossings (development runs and doc/crossings.rst). With the 4/17 kept
+       for drift it is 1.27 at ss on the extracted core, so latch_start is
+       pending again (doc/attempts.rst). The share window is 0.363 to 0.548, and the coarse
        range at 27 C is 2.26 to 2.32.
      - Own rows latch_start, lockup_margin, coarse_range (at least 1.9 at
        27 C) and coarse_step (at most 4.5%) at every corner. Run in CI.
@@ -181,7 +183,8 @@ row names a sign-off run.
      - serious
      - The latch went to W = 64 um with L = 0.25 um and the loads to 360 mV
        of swing, so gm_L R_L at code 0 is 1.40 at tt, 1.32 at ss and 1.41 at
-       ff with the new bias. A ladder of rings started from a latched state
+       ff with the new bias and a subtracted share of 2/17 (1.27 at ss with
+       4/17, pending). A ladder of rings started from a latched state
        (benches/lockup.sp) found no static lock up to a share of 0.667 at tt
        and at ff at -40, 27 and 125 C, so the top of the window went to 0.548
        (codes run from 0.363 to 0.548) and the range at 27 C is 2.29 at tt,
