@@ -8,10 +8,12 @@ VEN en_src 0 pwl(0 {vdd} 1 {vdd})
 REN en_src en 1k
 
 * BIAS
-* The macro's own bias, fed by the tester's reference
+* The macro's own bias, fed by the tester's reference. It has its own supply so
+* that load_ua holds the clock load alone.
+VDDB vddb 0 {vdd}
 IREF 0 iref 20u
 RIREF iref 0 10meg
-XBIAS iref en vbn vbc hold vdd 0 powtick_bias
+XBIAS iref en vbn vbc hold vddb 0 powtick_bias
 
 * RING OUTPUT
 * 256 MHz sines of 340 mV per side at 27 C behind the ring's 2.2 kOhm loads; the

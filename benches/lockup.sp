@@ -11,17 +11,17 @@ VFINE fh 0 {vdd}
 
 * RING AT CODE 31 PLUS D UNITS
 * The core's ring with d of the 168 unit sources moved from the input pairs' tails to
-* the latches' (code 31 has 92 on the latch and 76 on the pair), so the latch share is
-* 0.548 + d/168. The tails are the steering's unit sources, grouped as in the steering.
+* the latches' (code 31 has 94 on the latch and 74 on the pair), so the latch share is
+* 0.560 + d/168. The tails are the steering's unit sources, grouped as in the steering.
 .subckt rung vbn vbc fh op on vdd vss d=0
-XML1 fl1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={92+d} mult={92+d} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKL1 tl1 vbc fl1 vss sky130_fd_pr__nfet_01v8 w={0.42*(92+d)} l=0.5 ad={0.12*(92+d)} as={0.12*(92+d)} pd={0.84*(92+d)+0.58} ps={0.84*(92+d)+0.58}
-XMP1 fp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={76-d} mult={76-d} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKP1 tp1 vbc fp1 vss sky130_fd_pr__nfet_01v8 w={0.42*(76-d)} l=0.5 ad={0.12*(76-d)} as={0.12*(76-d)} pd={0.84*(76-d)+0.58} ps={0.84*(76-d)+0.58}
-XML2 fl2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={92+d} mult={92+d} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKL2 tl2 vbc fl2 vss sky130_fd_pr__nfet_01v8 w={0.42*(92+d)} l=0.5 ad={0.12*(92+d)} as={0.12*(92+d)} pd={0.84*(92+d)+0.58} ps={0.84*(92+d)+0.58}
-XMP2 fp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={76-d} mult={76-d} ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKP2 tp2 vbc fp2 vss sky130_fd_pr__nfet_01v8 w={0.42*(76-d)} l=0.5 ad={0.12*(76-d)} as={0.12*(76-d)} pd={0.84*(76-d)+0.58} ps={0.84*(76-d)+0.58}
+XML1 fl1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={94+d} mult={94+d} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKL1 tl1 vbc fl1 vss sky130_fd_pr__nfet_01v8 w={0.42*(94+d)} l=0.5 ad={0.12*(94+d)} as={0.12*(94+d)} pd={0.84*(94+d)+0.58} ps={0.84*(94+d)+0.58}
+XMP1 fp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={74-d} mult={74-d} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP1 tp1 vbc fp1 vss sky130_fd_pr__nfet_01v8 w={0.42*(74-d)} l=0.5 ad={0.12*(74-d)} as={0.12*(74-d)} pd={0.84*(74-d)+0.58} ps={0.84*(74-d)+0.58}
+XML2 fl2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={94+d} mult={94+d} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKL2 tl2 vbc fl2 vss sky130_fd_pr__nfet_01v8 w={0.42*(94+d)} l=0.5 ad={0.12*(94+d)} as={0.12*(94+d)} pd={0.84*(94+d)+0.58} ps={0.84*(94+d)+0.58}
+XMP2 fp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={74-d} mult={74-d} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP2 tp2 vbc fp2 vss sky130_fd_pr__nfet_01v8 w={0.42*(74-d)} l=0.5 ad={0.12*(74-d)} as={0.12*(74-d)} pd={0.84*(74-d)+0.58} ps={0.84*(74-d)+0.58}
 XS1 on op s1p s1n tp1 tl1 vss vdd vss powtick_stage
 XS2 s1p s1n op on tp2 tl2 vss vdd vss powtick_stage
 XB1P s1p fh fh fh fh vss powtick_capbank

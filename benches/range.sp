@@ -47,6 +47,8 @@ let settle = 20n
 let span = 40n
 let freq = vector(512)*0
 let tried = vector(512)*0
+let tstart = vector(512)*0 - 1
+let tstop = vector(512)*0 - 1
 
 * START-UP AT CODE 0,0
 let tnow = 150n

@@ -39,12 +39,12 @@ XLOAD clk vdd 0 clk_load
 .control
 save v(clk) v(vdd) v(xdut.hold)
 echo "en_at = 20.1e-9"
-* A ring that runs steadily by 1.0 or 1.4 us ends there. Any other run goes on to
+* A ring that runs steadily by 0.85, 1.0 or 1.4 us ends there. Any other run goes on to
 * 2.5 us, 0.5 us past the limit, so that a slow start is still measured and a ring
 * that never settles reads as the run's length from EN.
 
 * CODE 0
-stop when time > 1.0u
+stop when time > 0.85u
 tran 50p 2.5u 0 50p
 source benches/startup_steady.ngs
 wrdata startup_code0.dat v(clk) v(xdut.hold)
@@ -55,7 +55,7 @@ alter vc3 dc = $&vsup
 alter vc2 dc = $&vsup
 alter vc1 dc = $&vsup
 alter vc0 dc = $&vsup
-stop when time > 1.0u
+stop when time > 0.85u
 tran 50p 2.5u 0 50p
 source benches/startup_steady.ngs
 wrdata startup_code31.dat v(clk) v(xdut.hold)

@@ -49,10 +49,15 @@ XLOAD clk vdd 0 clk_load
 .tran 50p 4.2u 0 50p
 
 .control
-let settle = 20n
+* One coarse code at a time. After a step of eight coarse codes the ring's period was
+* within 0.4% of its later value from its second period on (development run at tt),
+* against coarse steps of 1.5 to 3%, so 8 ns of settle is enough here
+let settle = 8n
 let span = 40n
 let freq = vector(512)*0
 let tried = vector(512)*0
+let tstart = vector(512)*0 - 1
+let tstop = vector(512)*0 - 1
 
 * START-UP
 let tnow = 150n

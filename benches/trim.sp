@@ -72,10 +72,9 @@ let index = coarse*16 + 15
 let fine_slow = freq[index]
 
 * DUTY AT THE KEPT CODE
-let trial = best
-source benches/code_window.ngs
-let clock_from = tfirst
-let clock_to = tlast
+* Read from the kept code's own search window, four periods of CLK
+let clock_from = tstart[best]
+let clock_to = tstop[best]
 
 * No step is measured unless both fine ends run
 let fine_step_pct = 0

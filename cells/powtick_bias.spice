@@ -61,9 +61,10 @@ XKA VA SD KS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 
 * UNIT CURRENT
 * The subtracted share is the drift knob. out_units copies of the PMOS unit (0.625 uA at tt) feed
 * diode_units unit sources, less flat_units units of the reference. The unit current at tt is
-* 0.625 uA (out_units - flat_units) / diode_units = 1.18 uA, and the share is flat_units / 17, set from drift runs.
+* 0.625 uA (out_units - flat_units) / diode_units = 1.18 uA, and the share is flat_units / 17: 2/17, as 4/17
+* left the latch short of its start margin at ss and -40 C, and the share moves only the cold drift points.
 * flat_units must be 1 or more; for no subtraction XSUB and XSUBB are removed.
-.param out_units=21 flat_units=4 diode_units=9
+.param out_units=19 flat_units=2 diode_units=9
 XPO PO VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m={out_units} mult={out_units} ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPOC VBN VPC PO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={out_units} mult={out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSUB VBN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={flat_units} mult={flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -2,12 +2,12 @@
 
 * FIXED SHARES
 * 168 unit sources of w=0.42 l=4, 1.18 uA each, make the 198 uA tail at tt and 27 C
-* Latch 61 and pair 76 fixed: code 0 sits at a latch share of 0.363 and code 31 at 0.548
-XMFL FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=61 mult=61 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Latch 63 and pair 74 fixed: code 0 sits at a latch share of 0.375 and code 31 at 0.560
+XMFL FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=63 mult=63 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * One wide cascode for each group: it only holds the group's drain, so it needs no matching
-XKFL TL VBC FL VSS sky130_fd_pr__nfet_01v8 w=25.62 l=0.5 nf=4 ad=3.71 as=4.64 pd=29.9 ps=37.4
-XMFP FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=76 mult=76 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKFP TP VBC FP VSS sky130_fd_pr__nfet_01v8 w=31.92 l=0.5 nf=4 ad=4.63 as=5.79 pd=36.6 ps=45.8
+XKFL TL VBC FL VSS sky130_fd_pr__nfet_01v8 w=26.46 l=0.5 nf=4 ad=3.83 as=4.79 pd=30.9 ps=38.6
+XMFP FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=74 mult=74 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKFP TP VBC FP VSS sky130_fd_pr__nfet_01v8 w=31.08 l=0.5 nf=4 ad=4.51 as=5.64 pd=35.6 ps=44.6
 
 * BIT 0
 XM0 S0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

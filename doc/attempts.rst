@@ -10,7 +10,9 @@ drift (at most 8%)
 
 The row is met since the second circuit (beta-multiplier bias, W = 64 um
 latch with L = 0.25 um). The runs below record the first circuit's misses and
-the two settings of the subtracted share that the plan asks for.
+the two settings of the subtracted share that the plan asks for. The share
+kept is 2/17, chosen for latch_start (attempt 5 there), since the share does
+not move the hot points that set the drift.
 
 1. Latch W = 64 um, latch share 0.417 to 0.546, 2.0 kOhm loads, fixed MIM of
    59 units of 1 um. Run: ``signoff sim signoff/powtick.toml drift --corner tt``
@@ -30,7 +32,8 @@ was not aimed at drift. With it the drift is 12.6% at tt (125 C, 1.62 V) and
    (0.12). Run: ``signoff sim signoff/powtick.toml drift --corner tt``
    (development run, not kept). Trimmed to code 14,1 at 256.49 MHz; worst
    drift 3.55% at 125 C and 1.8 V, +1.58% at -40 C and 1.62 V.
-3. The same with a subtracted share of 4/17 (0.235), the value kept. Same
+3. The same with a subtracted share of 4/17 (0.235), kept until latch_start
+   missed at ss with it. Same
    command (development run, not kept). Worst drift 3.55% at 125 C and 1.8 V,
    +1.12% at -40 C and 1.62 V. The share moved the cold points and not the
    hot ones: with this stage the frequency follows 1 / (R_L C) times a
@@ -41,9 +44,9 @@ was not aimed at drift. With it the drift is 12.6% at tt (125 C, 1.62 V) and
 latch_start (gm_L R_L at code 0 at least 1.3)
 ---------------------------------------------
 
-The row was met on the second circuit's schematic with a subtracted share of
-2/17, and is missed at ss with the 4/17 kept for drift (attempt 4). The first
-two attempts were on the first circuit.
+The row is met since attempt 5. The first two attempts were on the first
+circuit. The loopgain bench runs the stage, steering and bias from their
+schematic in every attempt.
 
 1. Latch W = 64 um at a latch share of 0.417: 1.13 at tt (loopgain bench,
    development run, not kept).
@@ -56,7 +59,17 @@ two attempts were on the first circuit.
    code 0 is 1.40 at tt, 1.32 at ss (-40 C) and 1.41 at ff (125 C)
    (``signoff sim signoff/powtick.toml loopgain``, development runs, not
    kept). Met at every corner with the subtracted share of 2/17.
-4. The same with the subtracted share of 4/17 kept for drift, on the extracted
-   core: 1.41 at tt, 1.27 at ss and 1.45 at ff (unfinished ``.ci/run`` of
-   commit 21f977a). The larger share lowers the current at ss and -40 C, and
-   with it the swing, so code 0 misses 1.3 there. The row is pending again.
+4. The same with the subtracted share of 4/17 then kept for drift: 1.41 at
+   tt, 1.27 at ss and 1.45 at ff (unfinished ``.ci/run`` of commit 21f977a;
+   1.2695 at ss again in a development run). The larger share lowers the
+   current at ss and -40 C, and with it the swing, so code 0 misses 1.3 there.
+5. Subtracted share back to 2/17 (out_units 19, flat_units 2, the same 1.18 uA
+   unit at tt), and two units moved from the pair's fixed group to the latch's
+   (latch 63, pair 74), so that code 0 sits at a latch share of 0.375 and code
+   31 at 0.560. gm_L R_L at code 0: 1.4485 at tt, 1.3589 at ss and 1.4565 at
+   ff (``signoff sim signoff/powtick.toml loopgain --corner tt|ss|ff``,
+   development runs, not kept). The share alone gave 1.3185 at ss, and the
+   share with latch 62 and pair 75 gave 1.3387. Moving two units shifts every
+   code by two, which also puts 256 MHz at tt at coarse 14, in the lower half
+   of the codes (trim bench at tt on the extracted core, development run).
+   Met.

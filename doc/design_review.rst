@@ -121,12 +121,10 @@ Second review
      - serious
      - The tail current now scales as T/R from a beta multiplier on the loads'
        own material (finding 13), and the latch went to W = 64 um, L = 0.25 um
-       with 360 mV of swing, so gm_L R_L at code 0 is 1.32 to 1.41 over the
-       three corners with a subtracted share of 2/17 and 1.36 to 1.43 at the
-       crossings (development runs and doc/crossings.rst). With the 4/17 kept
-       for drift it is 1.27 at ss on the extracted core, so latch_start is
-       pending again (doc/attempts.rst). The share window is 0.363 to 0.548, and the coarse
-       range at 27 C is 2.26 to 2.32.
+       with 360 mV of swing. With a subtracted share of 2/17 and the latch's
+       fixed group at 63 units, gm_L R_L at code 0 is 1.45 at tt, 1.36 at ss
+       and 1.46 at ff (development runs; 1.27 at ss with the share of 4/17
+       tried before, doc/attempts.rst). The share window is 0.375 to 0.560.
      - Own rows latch_start, lockup_margin, coarse_range (at least 1.9 at
        27 C) and coarse_step (at most 4.5%) at every corner. Run in CI.
    * - 11
@@ -174,7 +172,9 @@ row names a sign-off run.
        new stage the frequency follows 1 / (R_L C) more than gm_P / C, so the
        share mostly moves the cold points. Drift at tt was 3.55% (125 C) with a
        share of 0.12 and 3.55% with 0.235, while the -40 C, 1.62 V point went
-       from +1.58% to +1.12%; 0.235 was kept. doc/attempts.rst keeps both runs.
+       from +1.58% to +1.12%. 0.235 was kept first, and then 0.12, because
+       0.235 left gm_L R_L at code 0 at 1.27 at ss and -40 C (finding 14).
+       doc/attempts.rst keeps the runs.
      - drift row at every corner, bias bench (bias_start, bias_loop). Run in
        CI.
    * - 14
@@ -182,13 +182,14 @@ row names a sign-off run.
        window from 0.33 leaves too little coarse range for ss and ff parts.
      - serious
      - The latch went to W = 64 um with L = 0.25 um and the loads to 360 mV
-       of swing, so gm_L R_L at code 0 is 1.40 at tt, 1.32 at ss and 1.41 at
-       ff with the new bias and a subtracted share of 2/17 (1.27 at ss with
-       4/17, pending). A ladder of rings started from a latched state
+       of swing. A ladder of rings started from a latched state
        (benches/lockup.sp) found no static lock up to a share of 0.667 at tt
-       and at ff at -40, 27 and 125 C, so the top of the window went to 0.548
-       (codes run from 0.363 to 0.548) and the range at 27 C is 2.29 at tt,
-       2.32 at ss and 2.26 at ff. The stop at 0.425 was not reproduced on the
+       and at ff at -40, 27 and 125 C, so the top of the window could rise:
+       with 63 units fixed on the latch and 74 on the pair the codes run from
+       0.375 to 0.560, gm_L R_L at code 0 is 1.45 at tt, 1.36 at ss and 1.46
+       at ff with the subtracted share of 2/17, 256 MHz at tt falls at coarse
+       14 on the extracted core, and the range at tt is 2.12 (development
+       runs). The stop at 0.425 was not reproduced on the
        new latch; with the old latch and a T/R reference at ff and 27 C the
        ring also ran at codes 8 to 20 from the same start, so it was not a
        latched state of the ring. No range bit was needed.
@@ -207,8 +208,8 @@ row names a sign-off run.
        error, and its 1.4 us run could not show a legal 1.5 us start-up.
      - moderate
      - The planted fault (tests/faults/stage_latch_diodes.patch) is aimed at
-       the loopgain bench's latch_start row. The startup deck ends at 1.0 or
-       1.4 us only when CLK is already steady there, and otherwise runs to
+       the loopgain bench's latch_start row. The startup deck ends at 0.85,
+       1.0 or 1.4 us only when CLK is already steady there, and otherwise runs to
        2.5 us; a ring that never starts prints the run's length as a failing
        figure.
      - Fault stage_latch_diodes; tests/test_startup.py (stopped and late

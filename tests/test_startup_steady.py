@@ -20,7 +20,7 @@ VDD vdd 0 1.8
 BCLK clk 0 V = {clock}
 RCLK clk 0 1k
 .control
-stop when time > 1.0u
+stop when time > 0.85u
 tran 50p 2.5u 0 50p
 source benches/startup_steady.ngs
 let run_end = time[length(time) - 1]
@@ -51,24 +51,31 @@ def run(tmp_path, clock):
 
 def test_steady_clock_ends_at_the_first_pause(tmp_path):
     steady_at, end = run(tmp_path, "0.9 + 0.9*sin(2*pi*256e6*time)")
-    assert steady_at == pytest.approx(1.0e-6)
+    assert steady_at == pytest.approx(0.85)
+    assert end == pytest.approx(0.85e-6, abs=1e-9)
+
+
+def test_clock_starting_at_750_ns_ends_at_the_second_pause(tmp_path):
+    # At 0.85 us its first 10-cycle window still overlaps the second, so it must go on
+    steady_at, end = run(tmp_path, "time > 0.75u ? 0.9 + 0.9*sin(2*pi*256e6*time) : 0")
+    assert steady_at == pytest.approx(1.0)
     assert end == pytest.approx(1.0e-6, abs=1e-9)
 
 
-def test_clock_starting_late_ends_at_the_second_pause(tmp_path):
+def test_clock_starting_late_ends_at_the_third_pause(tmp_path):
     steady_at, end = run(tmp_path, "time > 0.9u ? 0.9 + 0.9*sin(2*pi*256e6*time) : 0")
-    assert steady_at == pytest.approx(1.4e-6)
+    assert steady_at == pytest.approx(1.4)
     assert end == pytest.approx(1.4e-6, abs=1e-9)
 
 
 def test_drifting_clock_runs_to_the_end(tmp_path):
     # 1% per 100 ns of frequency change is far outside 0.25% over 175 ns
     steady_at, end = run(tmp_path, "0.9 + 0.9*sin(2*pi*(256e6*time + 0.5*2.56e13*time*time))")
-    assert steady_at == pytest.approx(1.4e-6)
+    assert steady_at == pytest.approx(1.4)
     assert end == pytest.approx(2.5e-6, abs=1e-9)
 
 
 def test_stopped_clock_runs_to_the_end(tmp_path):
     steady_at, end = run(tmp_path, "0")
-    assert steady_at == pytest.approx(1.4e-6)
+    assert steady_at == pytest.approx(1.4)
     assert end == pytest.approx(2.5e-6, abs=1e-9)

@@ -81,3 +81,64 @@ def test_search_without_a_running_code_reads_as_a_whole_error(tmp_path):
     assert spice.printed(log, "best") == 0
     assert spice.printed(log, "besterr") == 256e6
     assert spice.printed(log, "best_freq") == 0
+
+
+def window(tmp_path, freq):
+    """One code_window.ngs reading of a stand-in clock at freq, 20 ns settle and 40 ns span."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (tmp_path / "benches").mkdir()
+    for name in SCRIPTS:
+        shutil.copy(ROOT / "benches" / name, tmp_path / "benches" / name)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    sources = "\n".join(f"V{node} {node} 0 0" for node in SOURCES)
+    (tmp_path / "window.sp").write_text(f"""\
+One window on a stand-in clock
+{sources}
+BCLK clk 0 V = 0.9 + 0.9*sin(2*pi*{freq}*time)
+RCLK clk 0 1k
+.tran 50p 200n 0 50p
+.control
+let settle = 20n
+let span = 40n
+let vsup = 1.8
+let vth = 0.9
+let freq = vector(512)*0
+let tried = vector(512)*0
+let tstart = vector(512)*0 - 1
+let tstop = vector(512)*0 - 1
+let tnow = 10n
+stop when time > $&tnow
+run
+let trial = 5
+source benches/code_window.ngs
+let got = freq[5]
+let span_read = tstop[5] - tstart[5]
+echo "got = $&got"
+echo "span_read = $&span_read"
+echo "tnow_end = $&tnow"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    return log
+
+
+@pytest.mark.parametrize("freq", [256e6, 130e6])
+def test_window_reads_four_periods(tmp_path, freq):
+    # 130 MHz needs more than the first 16 ns look, so the window must grow
+    log = window(tmp_path, freq)
+    assert spice.printed(log, "got") == pytest.approx(freq, rel=2e-4)
+    assert spice.printed(log, "span_read") == pytest.approx(4 / freq, rel=2e-4)
+    # The run stops within one 4 ns look of the fifth rising edge after the settle
+    assert spice.printed(log, "tnow_end") < 30e-9 + 5 / freq + 4e-9
+
+
+def test_window_too_slow_for_its_span_reads_zero(tmp_path):
+    # The fifth rising edge of a 95 MHz clock after the settle comes at 73.7 ns, past the span
+    log = window(tmp_path, 95e6)
+    assert spice.printed(log, "got") == 0
+    assert spice.printed(log, "tnow_end") == pytest.approx(70e-9, abs=4.1e-9)

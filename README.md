@@ -103,8 +103,8 @@ The project needs these tools, which the machine image provides:
 | Block | File | Contents |
 |---|---|---|
 | powtick_stage | cells/powtick_stage.spice | Input pair (W = 30 um, L = 0.25 um), cross-coupled pair (W = 64 um, L = 0.25 um), 1.82 kOhm res_high_po loads, start-up hold device |
-| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.18 uA: 76 fixed on the pair, 61 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.363 at code 0 to 0.548 at code 31 |
-| powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 8 / R_B), output scaled up and less 4/17 of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
+| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.18 uA: 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
+| powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 8 / R_B), output scaled up and less 2/17 of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
 | powtick_capbank | cells/powtick_capbank.spice | 42 fixed and 15 switched MIM units of 1.1 um with bottom-plate NMOS switches |
 | powtick_core | cells/powtick_core.spice, drawn by layout/powtick_core.py | Two stages with crossed feedback, two steering blocks, four banks; VBN, VBC and HOLD come from the bias |
 | powtick_cml2cmos | cells/powtick_cml2cmos.spice | NMOS pair with resistor loads, AC coupling into self-biased inverters, latch, CLK buffer, EN park |
@@ -126,7 +126,7 @@ converter as schematic, trimmed at tt). `make layout-png` renders the picture be
 
 ![drawn core](doc/layout_core.png)
 
-The core is 111.0 x 132.1 um (14,657 um2). From the bottom: the port bundle on metal 2, the two
+The core is 111.0 x 131.9 um (14,634 um2, signoff's bounding-box area in `signoff run signoff/powtick_core.toml --only drc,lvs,pex` on a working copy of this design). From the bottom: the port bundle on metal 2, the two
 steering peripheries (cascodes, switch pairs, bit inverters), one shared array of 4 x 84 unit sources
 with a shorted dummy column at each end, block 1 on the outer rows and block 2 on the inner rows, each
 group point-symmetric about the array centre, then two rows with a stage between its two banks. Input
@@ -158,7 +158,7 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 Codes are changed with `alter` while one transient is stopped and resumed, so the ring keeps running
 between trials. The trim, drift, range, sweep, macro and window benches start the ring from a held
 imbalance at the operating point with EN high. The startup bench raises EN from a disabled macro and
-goes through the start-up hold. It ends at 1.0 or 1.4 us when CLK is already steady there (two
+goes through the start-up hold. It ends at 0.85, 1.0 or 1.4 us when CLK is already steady there (two
 10-cycle windows 175 ns apart within 0.25%), and otherwise runs to 2.5 us, so that a ring that never
 starts reads as the run's length. The lock-up ladder starts five copies of the ring at code 31 plus 0
 to 20 of the 168 units moved to the latch, each from a latched state, and reports the largest share
