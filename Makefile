@@ -24,8 +24,19 @@ check-sim-args:
 	@$(PYTHON) tools/check_sim_args.py --corner "$(CORNER)" --temp "$(TEMP)" --code "$(CODE)"
 
 # TESTS
-# Both configurations read the drawn core's GDS and folded netlist from build/
-test: layout-netlist signoff pytest
+# Both configurations read the drawn core's GDS and folded netlist from build/. The
+# core's configuration and the tests run beside the macro's longer run, and their
+# logs are printed when it ends; any failure fails the target.
+test: layout-netlist
+	@mkdir -p build
+	@signoff run signoff/powtick_core.toml > build/test_core.log 2>&1 & core=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/test_pytest.log 2>&1 & tests=$$!; \
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; cat build/test_core.log; \
+	wait $$tests || status=1; cat build/test_pytest.log; \
+	exit $$status
+
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

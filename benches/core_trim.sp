@@ -48,7 +48,7 @@ let settle = 20n
 let span = 40n
 
 * START-UP
-let tnow = 150n
+let tnow = 80n
 stop when time > $&tnow
 run
 meas tran vsup find v(vdd) at=10n

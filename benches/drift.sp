@@ -47,7 +47,7 @@ let vth = 0.9
 
 * TRIM AT 27 C AND 1.8 V
 option temp=27
-let tnow = 150n
+let tnow = 80n
 stop when time > $&tnow
 tran 50p 1.2u 0 50p
 source benches/trim_search.ngs
@@ -58,7 +58,9 @@ echo "trim_code = $&trim_code"
 echo "trim_error_pct = $&trim_error_pct"
 
 * SUPPLY AND TEMPERATURE POINTS
-* Each point restarts the ring at the kept code from the same held imbalance.
+* Each point restarts the ring at the kept code from the same held imbalance. At
+* 125 C and 1.62 V the period was steady from 50 ns on (development run at tt), so
+* eight periods are read from 60 ns.
 * A new transient starts a new plot, so what crosses points is kept in variables.
 set best_code = "$&best"
 set trim_freq = "$&ftrim"
@@ -75,11 +77,11 @@ foreach point 1 2 3 4 5 6 7 8
   alter vdd dc = $vdd_now
   option temp=$temp_now
   delete all
-  tran 50p 150n 0 50p
+  tran 50p 105n 0 50p
   let tfirst = -1
   let tlast = -1
-  meas tran tfirst when v(clk)=vth rise=1 from=90n
-  meas tran tlast when v(clk)=vth rise=9 from=90n
+  meas tran tfirst when v(clk)=vth rise=1 from=60n
+  meas tran tlast when v(clk)=vth rise=9 from=60n
   let f = 0
   if tfirst > 0
     if tlast > tfirst

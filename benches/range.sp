@@ -51,7 +51,7 @@ let tstart = vector(512)*0 - 1
 let tstop = vector(512)*0 - 1
 
 * START-UP AT CODE 0,0
-let tnow = 150n
+let tnow = 80n
 stop when time > $&tnow
 run
 meas tran vsup find v(vdd) at=10n

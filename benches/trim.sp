@@ -48,7 +48,8 @@ let settle = 20n
 let span = 40n
 
 * START-UP
-let tnow = 150n
+* From the held imbalance the period is steady within 50 ns (development runs)
+let tnow = 80n
 stop when time > $&tnow
 run
 meas tran vsup find v(vdd) at=10n

@@ -1,6 +1,7 @@
 """One 1.6 us counting window on the whole macro against the model's count."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,11 +14,13 @@ WIN_CYCLES = 16
 F_REF = 10e6
 PRESCALE = 4
 RESET_AT = 25e-9
-MEASURE_AT = 350e-9      # a REF rising edge once the reset synchroniser has released
-T_STOP = MEASURE_AT + (WIN_CYCLES + 6) / F_REF
+MEASURE_AT = 250e-9      # the first REF rising edge after the reset synchroniser has released
+# DONE rises 19 REF cycles after MEASURE is sampled (one to open, the window, the stop's
+# return through two synchronisers), so the run ends half a cycle later
+T_STOP = MEASURE_AT + (WIN_CYCLES + 3.5) / F_REF
 CORE_RUN = 400e-9
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 def code_sources(vdd):
@@ -121,16 +124,19 @@ def main():
     # LOGIC IMAGE
     icarus.build_image(folder / "window_cosim.vvp")
 
-    # MODEL'S FREQUENCY
+    # MODEL'S FREQUENCY AND WINDOW ON TRANSISTORS
     # Until the model's equations land, the model's frequency is the core's own
-    # at this code and corner, from the ring's differential output.
-    spice.run(core_deck(env), folder, "core")
+    # at this code and corner, from the ring's differential output. The two decks
+    # are independent, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        core_run = pool.submit(spice.run, core_deck(env), folder, "core")
+        window_run = pool.submit(spice.run, window_deck(env), folder, "window")
+        core_run.result()
+        window_log = window_run.result()
     time, waves = post.vectors("ring.dat", ["ring"], folder)
     start = CORE_RUN - 250e-9
     core_freq = measure.frequency(time, waves["ring"], 0.0, start=start)
 
-    # WINDOW ON TRANSISTORS
-    spice.run(window_deck(env), folder, "window")
     names = ["done"] + [f"count{bit}" for bit in range(12)]
     time, waves = post.vectors("window.dat", names, folder)
     if waves["done"][-1] < 0.8 * env["vdd"]:
@@ -147,6 +153,7 @@ def main():
     print(f"model_count = {model_count:.3f}")
     print(f"count = {count}")
     print(f"count_error = {abs(count - model_count):.3f}")
+    print(f"shim_time_reversals = {spice.check(window_log)}")
     return 0
 
 

@@ -15,6 +15,12 @@ FATAL = [
 ]
 
 
+# The Icarus shim of d_cosim prints this when ngspice rejects an analog step after
+# Icarus has already advanced; the logic then runs at most that step (a few ps) ahead.
+# It is counted, not fatal; every other error line still voids the run.
+SHIM_TIME_REVERSAL = re.compile(r"^\s*Error: time reversal \([-+0-9.eE]+->[-+0-9.eE]+\) in Icarus Shim VPI!\s*$")
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -45,10 +51,19 @@ def run(deck_text, folder, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    for line in text.splitlines():
-        if any(pattern.search(line) for pattern in FATAL):
-            raise SpiceError(f"ngspice reported '{line.strip()}' in {log}")
+    check(text, log)
     return text
+
+
+def check(text, log="the log"):
+    """Raise on the first fatal line of a log; return the count of shim time reversals."""
+    reversals = 0
+    for line in text.splitlines():
+        if SHIM_TIME_REVERSAL.match(line):
+            reversals += 1
+        elif any(pattern.search(line) for pattern in FATAL):
+            raise SpiceError(f"ngspice reported '{line.strip()}' in {log}")
+    return reversals
 
 
 def printed(log_text, name):

@@ -64,3 +64,15 @@ def test_main_exits_non_zero_on_bad_input(capsys):
     assert check_sim_args.main(["--corner", "tt", "--temp", "27", "--code", "40,1"]) == 2
     assert "outside 0 to 31" in capsys.readouterr().err
     assert check_sim_args.main(["--corner", "tt", "--temp", "27", "--code", "16,8"]) == 0
+
+
+def test_shim_time_reversal_is_counted_and_other_errors_still_fail():
+    log = (" Reference value :  3.5e-07\rError: time reversal (3.50522e-07->3.505171714e-07) in Icarus Shim VPI!\n"
+           "Instance: alogic   Message: XSPICE time is behind vtime:\n"
+           "Error: time reversal (2.250522e-06->2.250515306e-06) in Icarus Shim VPI!\n")
+    assert spice.check(log) == 2
+    with pytest.raises(spice.SpiceError):
+        spice.check(log + "Error: no such vector clk\n")
+    with pytest.raises(spice.SpiceError):
+        spice.check("Error: time reversal in something else\n")
+    assert spice.check("no errors here\n") == 0

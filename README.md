@@ -31,64 +31,54 @@ material, so that it scales as T/R and the latch's gm_L R_L holds over temperatu
 
 ## Results
 
-The figures below are from transistor-level simulation of the schematic core, before the core was
-drawn, with 60 fixed MIM units on each ring node and 8 fF of estimated wiring. The drawn core carries
-about 65 fF of wiring on each ring node, so the fixed MIM went to 42 units, and every row of
-`signoff/powtick.toml` now runs on the extracted core (see Drawn core); the sign-off run of the final
-commit is reported in the work's closing note. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
-resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. Each row names its run:
-"sign-off" is `signoff run signoff/powtick.toml` on a copy of the working tree with the schematic
-core (60 fixed units, the converter before its tail went to 17 units), stopped after the trim,
-drift and macro benches had finished (the trim bench runs 5 mismatch samples a corner);
-"development" is `signoff sim signoff/powtick.toml BENCH` at one corner and one sample on the same
-circuits, not kept.
+Every row of `signoff/powtick.toml` runs on the extracted core (see Drawn core), with the bias,
+converter and kit cells as schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
+resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. The figures below were printed
+by `.ci/run` of commit 61c5b37 on a clean clone with an empty HOME ("CI 61c5b37"). That run failed
+on the window bench at tt only, where a diagnostic line of the Icarus shim voided the run (see
+Benches); the shim's line is now counted instead. The run of the final commit is reported in the
+work's closing note.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Frequency error after trim, worst of 5 mismatch samples (%) | 0.31 | 0.18 | 0.14 (samples 1 to 3) | 0.5 | sign-off |
-| Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.5 to 51.2 | 49.3 to 51.2 | 51.1 (sample 2) | 47 to 53 (stretch 48.5 to 51.5) | sign-off |
-| Fine step at the trimmed coarse code, 5 samples (%) | 0.62 to 0.64 | 0.68 to 0.70 | 0.55 (sample 2) | 0.4 to 0.8 | sign-off |
-| Trimmed code (coarse, fine), one sample | 14,1 | 3,0 | 23,1 | | development |
-| Error of the 27 C, 1.8 V trim, no mismatch (%) | 0.15 | 0.33 | 0.13 | 0.5 | sign-off |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.55 | 3.25 | 4.08 | 8 (stretch 4) | sign-off |
-| Supply current at code 16,8, logic idle (uA); with EN low | 570; 0.006 | | | 800 | sign-off |
-| Start-up from EN to 1% of final frequency, worst of codes 0 and 31 (us) | 0.50 at -40 C, 1.31 at 125 C | 0.68 at -40 C, 0.56 at 125 C | 0.43 at -40 C, 0.39 at 125 C | 2 | development |
-| gm_L R_L at coarse codes 0, 16 and 31 | 1.40, 1.75, 2.06 | 1.32, 1.63, 1.93 | 1.41, 1.76, 2.08 | 1.3 at code 0 (own row) | development |
-| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 345.7 and 150.8 | 274.0 and 118.3 | 446.6 and 197.8 | | development |
-| Coarse range at 27 C, code 0,0 over 31,15 | 2.29 | 2.32 | 2.26 | 1.9 (own row) | development |
-| Lock-up margin above code 31 in latch share | at least 0.119 | | at least 0.119 (ff ladder of the 155-unit design at -40, 27 and 125 C) | 0.03 (own row) | development |
-| Bias start-up (us), loop gain | 0.27 to 0.36, 0.35 | | | 2, 0.8 | development |
-| Converter alone: duty and current at 256 MHz | 50.1%, 125 uA | 49.8%, 85 uA | 50.4%, 199 uA | own rows | development |
+| Frequency error after trim, 5 mismatch samples (%) | 0.08 to 0.22 | 0.001 to 0.37 | 0.03 to 0.25 | 0.5 | CI 61c5b37 |
+| Trimmed code (coarse), 5 samples | 13 to 15 | 1 to 5 | 22 to 23 | | CI 61c5b37 |
+| Duty cycle at CLK at the trimmed code, 5 samples (%) | 48.9 to 50.7 | 48.2 to 50.6 | 49.3 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | CI 61c5b37 |
+| Fine step at the trimmed coarse code, 5 samples (%) | 0.56 to 0.58 | 0.62 to 0.64 | 0.48 to 0.49 | 0.4 to 0.8 | CI 61c5b37 |
+| Error of the 27 C, 1.8 V trim (%) | 0.09 | 0.28 | 0.18 | 0.5 | CI 61c5b37 |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.78 | 3.66 | 4.19 | 8 (stretch 4) | CI 61c5b37 |
+| Supply current at code 16,8, logic idle (uA); with EN low | 556; 0.006 | | | 800 | CI 61c5b37 |
+| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.45 to 0.52 | 0.53 to 0.65 | 0.37 to 0.42 | 2 | CI 61c5b37 |
+| Window count against the core's own frequency (counts) | run voided | 0.16 (77 counts) | 0.35 (114 counts) | 2 | CI 61c5b37 |
+| gm_L R_L at coarse codes 0, 16 and 31 | 1.45, 1.79, 2.10 | 1.36, 1.67, 1.96 | 1.46, 1.80, 2.12 | 1.3 at code 0 (own row) | CI 61c5b37 |
+| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 334.3 and 157.6 | 273.9 and 127.3 | 417.6 and 201.4 | | CI 61c5b37 |
+| Coarse range at 27 C; largest coarse step (%) | 2.12; 2.77 | 2.15; 2.88 | 2.07; 2.73 | 1.9; 4.5 (own rows) | CI 61c5b37 |
+| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | | | 0.03 (own row) | CI 61c5b37 (tt only, see below) |
+| Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 61c5b37 |
+| Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 61c5b37 |
 
-On the extracted core, the unfinished `.ci/run` of commit 21f977a (a clean clone, stopped by the end
-of the work during its window bench) printed: trim error tt 0.15 to 0.42%, ss 0.22 to 0.38%, ff 0.08 to
-0.30% over 5 mismatch samples; fine step 0.48 to 0.64%; duty 48.0 to 51.1%; 27 C trim error 0.04 to
-0.13%; drift 3.30% at tt; start-up 0.42 to 0.68 us. 256 MHz falls at coarse 15 to 16 at tt on the
-extracted core.
-
-The start-up at tt and 125 C in the table was measured before the startup deck's early end was
-tightened, on the 100 ps step that made CLK's per-cycle frequency jitter by about 1%; the runs at
-ss and ff used the present deck (50 ps, ends at the first steady pause).
+The lock-up row ran only at tt in that run, because the row named no corners. It now names all three.
 
 What these numbers say about the plan:
 
-- The beta-multiplier bias holds gm_L R_L at code 0 between 1.32 (ss, -40 C) and 1.41 (ff, 125 C)
-  with a subtracted share of 2/17, against 0.76 to 1.32 with the fixed tail of the first circuit, so
-  the ring runs at every code and corner. With the 4/17 kept for drift, the extracted core gives 1.27
-  at ss (latch_start is pending again) and 1.41 and 1.45 at tt and ff.
-- No static lock-up was found up to a latch share of 0.667 at tt and ff, so the share window could
-  grow to 0.363 to 0.548, and the coarse range is 2.26 to 2.32 at 27 C. 256 MHz falls at coarse 14 to
+- The beta-multiplier bias holds gm_L R_L at code 0 between 1.36 (ss, -40 C) and 1.46 (ff, 125 C),
+  against 0.76 to 1.32 with the fixed tail of the first circuit, so the ring runs at every code and
+  corner. The subtracted share went back to 2/17 and two units moved to the latch's fixed group,
+  because 4/17 left 1.27 at ss (doc/attempts.rst).
+- No static lock-up was found up to a latch share of 0.667 at tt and ff, so the share window runs
+  from 0.375 to 0.560. The coarse range is 2.07 to 2.15 at 27 C, and 256 MHz falls at coarse 13 to
   15 at tt, in the lower half of the codes.
-- The subtracted share of the bias moved the cold drift points only (doc/attempts.rst). The hot point
-  at tt is -3.55%, set mostly by the load resistors' tempco.
-- The AC-coupled, self-biased converter holds the duty within 1.5% of 50% with mismatch.
+- The subtracted share moved the cold drift points only. The hot point is set mostly by the load
+  resistors' tempco, and the stretch limit of 4% is missed at ff by 0.19.
+- The AC-coupled, self-biased converter holds its own duty within 0.8% of 50% with mismatch. At CLK
+  the worst sample is 48.16% (ss, sample 3), which misses the stretch limit.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt TEMP=27 CODE=16,8` | Whole macro in ngspice at one corner, temperature and code (coarse,fine), logic idle. Prints frequency, duty cycle and supply current. A bad corner, temperature or code stops with an error before any simulation. |
-| `make test` | Draws and extracts the core, runs `signoff run` whole on `signoff/powtick.toml` and `signoff/powtick_core.toml`, then the project's tests (`pytest`). This is the test command that CI runs. |
+| `make test` | Draws and extracts the core, runs `signoff run` whole on `signoff/powtick.toml` and, beside it, on `signoff/powtick_core.toml` and the project's tests (`pytest`); it fails when any of the three fails. This is the test command that CI runs. |
 | `make sweep CORNER=tt` | Coarse sweep at FINE 0 and 15 at one corner. |
 | `make layout` | Draws, extracts and folds the core, then runs its own sign-off configuration. |
 
@@ -167,7 +157,16 @@ up to which every ring still runs.
 In the window bench, the counter, window and synchronisers run in ngspice through d_cosim with Icarus,
 and the clock gate and prescaler run as transistors inside the macro. Until the error model is built,
 the model's count is taken from the core's own frequency at the same code and corner, from a short run
-in the same command (its ring output, loaded by the converter).
+beside the window run (its ring output, loaded by the converter). When ngspice rejects an analog step
+after Icarus has already advanced, the shim prints "Error: time reversal (...) in Icarus Shim VPI!"
+and the run goes on with the logic at most that step (a few ps) ahead. The bench counts these lines
+and prints them as `shim_time_reversals`; any other error line still voids the run.
+
+Every bench loads CLK with the PWM counter's eight flip-flops. Their D inputs are tied low and their
+outputs are unloaded, so the eight stay alike, and benches/clk_load.spice (written by
+tools/clk_load.py from the kit's netlist) keeps one kit cell and folds the other seven into one copy
+with m = mult = 7 on every device. tests/test_clk_load.py checks that the folded load gives the same
+edges and current as eight kit cells.
 
 `make sim` starts from the held imbalance and measures the EN-low current in a second, short run; it
 answers in about one minute at one corner (56 s of CPU at tt on a circuit of this work, against 7.5
@@ -175,25 +174,28 @@ minutes when it started from EN low).
 
 ## CI time
 
-`.ci/run` installs pytest where it is missing, then runs `signoff run`, whole, and the project's tests.
-The run of the final commit of this work is recorded in the closing note of the work. Measured CPU per
-run of each bench, from development runs on a loaded machine:
+`.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
+the drawn core is drawn, extracted and folded, then `signoff run` on both configurations and the
+project's tests run side by side. The table gives the wall time of each run in CI 61c5b37, where
+signoff ran at most eight single-threaded runs at once on 8 cores, so each is close to that run's CPU
+time.
 
-| Bench | Runs in CI | CPU per run (min) | CPU in all (min) |
+| Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| trim | 15 (3 corners, 5 samples) | 5.6 | 84 |
-| window | 3 | 16 | 48 |
-| startup | 6 (3 corners, 2 temperatures) | 8 to 11 | 55 |
-| drift | 3 | 12 | 36 |
-| sweep (FINE 0) | 3 | 7 | 21 |
-| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.3 | 9 |
-| cml2cmos | 15 | 1 | 15 |
-| bias | 6 | 1 | 6 |
-| range, loopgain, macro | 7 | under 1 | 5 |
+| window | 3 | 17 to 20 | 54 |
+| trim | 15 (3 corners, 5 samples) | 2.7 to 3.6 | 48 |
+| startup | 6 (3 corners, 2 temperatures) | 5.6 to 6.8 | 38 |
+| drift | 3 | 7.1 to 9.5 | 27 |
+| cml2cmos | 18 | 1 | 18 |
+| sweep (FINE 0) | 3 | 4.6 to 5.7 | 16 |
+| bias, lockup, range, macro, loopgain | 23 | under 1.2 | 13 |
 
-That is about 280 CPU-minutes, over the 240 that a 30-minute run on 8 cores allows. The trim bench's
-15 mismatch runs and the startup bench dominate. The window bench is the longest single run (about
-27 CPU-minutes on the extracted core at tt), so it bounds the wall time; its time limit is 60 minutes.
+That is about 214 CPU-minutes, and the run took 34 minutes. The window bench dominates. It is the
+longest single run, and signoff starts the benches in the order of the locked rows, so the window
+bench starts only after the 31 runs of the trim, drift, startup, bias and macro rows, about 14
+minutes in. Since that run the window deck ends half a REF cycle after DONE (2.2 us instead of
+2.55 us) and runs beside its short core run, the drift points read from 60 ns in 105 ns runs, and
+the ring-based benches start their first window at 80 ns instead of 150 ns.
 
 ## Not built yet
 
