@@ -37,7 +37,6 @@ test: layout-netlist
 	wait $$tests || status=1; cat build/test_pytest.log; \
 	exit $$status
 
-
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -62,8 +61,25 @@ layout-gds:
 layout-png: layout-gds
 	$(PYTHON_EXE) tools/snap_layout.py build/layout/powtick_core.gds doc/layout_core.png 900
 
+# FLOW
+# Trim logic through the stock OpenROAD flow, with work directories under build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # CROSSINGS
 # Outside CI. The figures and commands are written to runs/crossings
 .PHONY: crossings
 crossings:
 	sh runs/crossings/run.sh
+
+# MODEL
+# The model bench's block runs at each corner, joined into the committed parameter table
+MODEL_RUNS := build/model
+.PHONY: params population
+params:
+	signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out $(MODEL_RUNS)
+	$(PYTHON) -m powtick.model table powtick/params.csv $(MODEL_RUNS)
+
+population:
+	$(PYTHON) -m powtick.model population --parts 2000 --seed 7

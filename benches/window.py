@@ -1,13 +1,13 @@
 """One 1.6 us counting window on the whole macro against the model's count."""
 
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from powtick import icarus, measure, post, spice  # noqa: E402
+from powtick import icarus, measure, model, post, spice  # noqa: E402
 
 CODE = (16, 8)
 WIN_CYCLES = 16
@@ -18,7 +18,6 @@ MEASURE_AT = 250e-9      # the first REF rising edge after the reset synchronise
 # DONE rises 19 REF cycles after MEASURE is sampled (one to open, the window, the stop's
 # return through two synchronisers), so the run ends half a cycle later
 T_STOP = MEASURE_AT + (WIN_CYCLES + 3.5) / F_REF
-CORE_RUN = 400e-9
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
@@ -102,20 +101,6 @@ wrdata divclk.dat v(divclk)
 """
 
 
-def core_deck(env):
-    return f"""\
-Powtick core frequency at the window's code
-{macro_lines(env, '0')}
-.control
-save v(xdut.outp) v(xdut.outn)
-tran 50p {CORE_RUN} 0 50p
-let ring = v(xdut.outp) - v(xdut.outn)
-wrdata ring.dat ring
-.endc
-.end
-"""
-
-
 def main():
     env = spice.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -124,19 +109,18 @@ def main():
     # LOGIC IMAGE
     icarus.build_image(folder / "window_cosim.vvp")
 
-    # MODEL'S FREQUENCY AND WINDOW ON TRANSISTORS
-    # Until the model's equations land, the model's frequency is the core's own
-    # at this code and corner, from the ring's differential output. The two decks
-    # are independent, so they run side by side.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        core_run = pool.submit(spice.run, core_deck(env), folder, "core")
-        window_run = pool.submit(spice.run, window_deck(env), folder, "window")
-        core_run.result()
-        window_log = window_run.result()
-    time, waves = post.vectors("ring.dat", ["ring"], folder)
-    start = CORE_RUN - 250e-9
-    core_freq = measure.frequency(time, waves["ring"], 0.0, start=start)
+    # MODEL'S FREQUENCY
+    # The corner's nominal part from the committed parameter table, at the corner's
+    # temperature and supply and the window's code
+    temp_text = os.environ.get("SIGNOFF_TEMP")
+    if not temp_text:
+        raise spice.SpiceError("SIGNOFF_TEMP is not set")
+    coarse, fine = CODE
+    part = model.corner_part(env["SIGNOFF_CORNER"])
+    model_freq = model.code_frequencies(part, temp=float(temp_text), vdd=env["vdd"])[coarse * 16 + fine]
 
+    # WINDOW ON TRANSISTORS
+    window_log = spice.run(window_deck(env), folder, "window")
     names = ["done"] + [f"count{bit}" for bit in range(12)]
     time, waves = post.vectors("window.dat", names, folder)
     if waves["done"][-1] < 0.8 * env["vdd"]:
@@ -147,8 +131,8 @@ def main():
     div_freq = measure.frequency(time, waves["divclk"], env["vdd"] / 2,
                                  start=MEASURE_AT, stop=MEASURE_AT + WIN_CYCLES / F_REF)
 
-    model_count = core_freq * WIN_CYCLES / F_REF / PRESCALE
-    print(f"core_freq_mhz = {core_freq / 1e6:.4f}")
+    model_count = model_freq * WIN_CYCLES / F_REF / PRESCALE
+    print(f"model_freq_mhz = {model_freq / 1e6:.4f}")
     print(f"divclk_freq_mhz = {div_freq / 1e6:.4f}")
     print(f"model_count = {model_count:.3f}")
     print(f"count = {count}")

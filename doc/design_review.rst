@@ -40,8 +40,8 @@ First review
      - The search runs from the MSB of the 9-bit code, so the coarse bits are
        set at FINE = 0, and the neighbours are taken on the 9-bit code with
        carry and saturation.
-     - trim bench (benches/trim_search.ngs). The logic-bench case with a 4.5%
-       coarse step and a 0.43% fine step is not yet run (logic not built).
+     - trim bench (benches/trim_search.ngs), and the logic bench's case with a
+       4.5% coarse step and a 0.43% fine step (benches/logic.py). Run in CI.
    * - 3
      - The MIM's edge growth moves a small unit twice as much as a large plate,
        and the off switch's junction takes more, so the step falls below 0.4%
@@ -68,8 +68,8 @@ First review
        A timer of one unit source on 206 fF releases HOLD about 500 ns after
        EN, once the mirrors conduct.
      - startup bench at every corner and both temperature ends, with the delay
-       from release to the first edge. Run in CI. The planted fault (latch
-       wired as diodes) is not yet built.
+       from release to the first edge. Run in CI. The planted fault
+       stage_latch_diodes (latch wired as diodes) fails latch_start.
    * - 6
      - alterparam with reset reloads the deck and restarts the ring at every
        code step, about 130 core-minutes for the trim bench.
@@ -84,16 +84,16 @@ First review
      - moderate
      - The gate opens and closes on divided-clock edges, and the bench compares
        the count with the model's unquantized count.
-     - window bench, rows window_tt and window. Run in CI. The model row is
-       not yet built.
+     - window bench, rows window_tt and window, against the error model's
+       count; model row (within 1% at every corner). Run in CI.
    * - 8
      - With EN low or a stopped ring the divided domain never clocks, the stop
        never returns and the search hangs.
      - moderate
      - A REF-domain time-out of WIN_CYCLES + 16 cycles records a count of 0.
      - tests/test_window_logic.py (the logic in d_cosim with the divided clock
-       held). Run in CI. The logic-bench case at the slowest divided clock is
-       not yet run.
+       held), and the logic bench's stopped-ring case, where every window
+       times out. Run in CI.
    * - 9
      - res_high_po's tc2 and its head without a temperature coefficient leave
        under 1 point of the 6% drift design figure.
@@ -143,7 +143,8 @@ Second review
      - The trim bench keeps the code with the least error over every window
        and counts only the neighbours not yet counted (code 0 is the only end
        code that can be uncounted). The search logic must do the same.
-     - trim bench. Run in CI. The logic is not yet built; listed as pending.
+     - trim bench, and the search logic (rtl/powtick_search.sv) with the logic
+       bench's case where the last fine trial is the best code. Run in CI.
 
 Third review
 ------------

@@ -19,6 +19,7 @@ CASC_LATCH_W, CASC_PAIR_W, CASC_NF = 26.46, 31.08, 4
 SWITCH_W, SWITCH_L = 0.42, 0.15
 INV_P_W, INV_N_W = 0.84, 0.42
 COARSE_BITS = 5
+BIT_UNITS = (1, 2, 4, 8, 16)  # unit sources steered by each COARSE bit
 MIM_W = 1.1
 BANK_FIXED = 42
 FINE_BITS = 4
@@ -103,7 +104,7 @@ def check_schematic(folder=ROOT / "cells"):
     expect(steer, "XKFL", "TL VBC FL VSS", "nfet_01v8", w=CASC_LATCH_W, l=CASC_L, nf=CASC_NF)
     expect(steer, "XKFP", "TP VBC FP VSS", "nfet_01v8", w=CASC_PAIR_W, l=CASC_L, nf=CASC_NF)
     for bit in range(COARSE_BITS):
-        units = 2 ** bit
+        units = BIT_UNITS[bit]
         expect(steer, f"XM{bit}", f"S{bit} VBN VSS VSS", "nfet_01v8", w=UNIT_W, l=UNIT_L, m=units, mult=units)
         expect(steer, f"XK{bit}", f"D{bit} VBC S{bit} VSS", "nfet_01v8", w=UNIT_W * units, l=CASC_L)
         expect(steer, f"XSL{bit}", f"TL C{bit} D{bit} VSS", "nfet_01v8", w=SWITCH_W, l=SWITCH_L)
@@ -544,7 +545,7 @@ TRACK = 0.44  # tracks 0.3 wide, so that a via2 fits one without a wider pad
 
 def steer_groups():
     groups = {"FL": FIXED_LATCH, "FP": FIXED_PAIR}
-    groups.update({f"S{bit}": 2 ** bit for bit in range(COARSE_BITS)})
+    groups.update({f"S{bit}": BIT_UNITS[bit] for bit in range(COARSE_BITS)})
     return groups
 
 
@@ -723,7 +724,7 @@ def draw_periphery(canvas, x0, y0, buses, flip):
             x = row.x1 + 0.9
             continue
         bit = what
-        cascode = Row(c, x, y_cas, UNIT_W * 2 ** bit, CASC_L, [group, f"D{bit}"], ["VBC"], pads=-1, strip_width=CASC_STRIP)
+        cascode = Row(c, x, y_cas, UNIT_W * BIT_UNITS[bit], CASC_L, [group, f"D{bit}"], ["VBC"], pads=-1, strip_width=CASC_STRIP)
         strip_up(cascode.strips[0][0], cascode.top - 0.1, y_g[group])
         extend(group, cascode.strips[0][0])
         cascode.gate_to(0, y_vbc)

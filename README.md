@@ -34,30 +34,27 @@ material, so that it scales as T/R and the latch's gm_L R_L holds over temperatu
 Every row of `signoff/powtick.toml` runs on the extracted core (see Drawn core), with the bias,
 converter and kit cells as schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
 resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. The figures below were printed
-by `.ci/run` of commit 61c5b37 on a clean clone with an empty HOME ("CI 61c5b37"). That run failed
-on the window bench at tt only, where a diagnostic line of the Icarus shim voided the run (see
-Benches); the shim's line is now counted instead. The run of the final commit is reported in the
-work's closing note.
+by `.ci/run` of commit 37926d2 on a clean clone with an empty HOME ("CI 37926d2"), which ended with
+SIGNOFF OPEN for the macro (every failure on the pending list) and SIGNOFF PASS for the core. The
+run of the final commit is reported in the work's closing note.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Frequency error after trim, 5 mismatch samples (%) | 0.08 to 0.22 | 0.001 to 0.37 | 0.03 to 0.25 | 0.5 | CI 61c5b37 |
-| Trimmed code (coarse), 5 samples | 13 to 15 | 1 to 5 | 22 to 23 | | CI 61c5b37 |
-| Duty cycle at CLK at the trimmed code, 5 samples (%) | 48.9 to 50.7 | 48.2 to 50.6 | 49.3 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | CI 61c5b37 |
-| Fine step at the trimmed coarse code, 5 samples (%) | 0.56 to 0.58 | 0.62 to 0.64 | 0.48 to 0.49 | 0.4 to 0.8 | CI 61c5b37 |
-| Error of the 27 C, 1.8 V trim (%) | 0.09 | 0.28 | 0.18 | 0.5 | CI 61c5b37 |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.78 | 3.66 | 4.19 | 8 (stretch 4) | CI 61c5b37 |
-| Supply current at code 16,8, logic idle (uA); with EN low | 556; 0.006 | | | 800 | CI 61c5b37 |
-| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.45 to 0.52 | 0.53 to 0.65 | 0.37 to 0.42 | 2 | CI 61c5b37 |
-| Window count against the core's own frequency (counts) | run voided | 0.16 (77 counts) | 0.35 (114 counts) | 2 | CI 61c5b37 |
-| gm_L R_L at coarse codes 0, 16 and 31 | 1.45, 1.79, 2.10 | 1.36, 1.67, 1.96 | 1.46, 1.80, 2.12 | 1.3 at code 0 (own row) | CI 61c5b37 |
-| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 334.3 and 157.6 | 273.9 and 127.3 | 417.6 and 201.4 | | CI 61c5b37 |
-| Coarse range at 27 C; largest coarse step (%) | 2.12; 2.77 | 2.15; 2.88 | 2.07; 2.73 | 1.9; 4.5 (own rows) | CI 61c5b37 |
-| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | | | 0.03 (own row) | CI 61c5b37 (tt only, see below) |
-| Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 61c5b37 |
-| Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 61c5b37 |
-
-The lock-up row ran only at tt in that run, because the row named no corners. It now names all three.
+| Frequency error after trim, 5 mismatch samples (%) | 0.12 to 0.17 | 0.02 to 0.41 | 0.03 to 0.25 | 0.5 | CI 37926d2 |
+| Trimmed code (coarse), 5 samples | 13 to 15 | 1 to 5 | 22 to 23 | | CI 37926d2 |
+| Duty cycle at CLK at the trimmed code, 5 samples (%) | 48.9 to 50.7 | 48.2 to 50.7 | 49.2 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | CI 37926d2 |
+| Fine step at the trimmed coarse code, 5 samples (%) | 0.56 to 0.58 | 0.63 to 0.65 | 0.47 to 0.50 | 0.4 to 0.8 | CI 37926d2 |
+| Error of the 27 C, 1.8 V trim (%) | 0.04 | 0.26 | 0.16 | 0.5 | CI 37926d2 |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.85 | 3.67 | 4.17 | 8 (stretch 4) | CI 37926d2 |
+| Supply current at code 16,8, logic idle (uA); with EN low | 556; 0.006 | | | 800 | CI 37926d2 |
+| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.45 to 0.52 | 0.53 to 0.65 | 0.37 to 0.42 | 2 | CI 37926d2 |
+| Window count error against the core's own frequency at code 16,8 (counts) | 0.02 (94 counts) | 0.84 (76 counts) | 0.35 (114 counts) | 2 | CI 37926d2 |
+| gm_L R_L at coarse codes 0, 16 and 31 | 1.45, 1.79, 2.10 | 1.36, 1.67, 1.96 | 1.46, 1.80, 2.12 | 1.3 at code 0 (own row) | CI 37926d2 |
+| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 334.4 and 157.6 | 273.8 and 127.3 | 417.8 and 201.4 | | CI 37926d2 |
+| Coarse range at 27 C; largest coarse step (%) | 2.12; 2.82 | 2.15; 2.91 | 2.07; 2.81 | 1.9; 4.5 (own rows) | CI 37926d2 |
+| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | CI 37926d2 |
+| Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 37926d2 |
+| Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 37926d2 |
 
 What these numbers say about the plan:
 
@@ -69,9 +66,10 @@ What these numbers say about the plan:
   from 0.375 to 0.560. The coarse range is 2.07 to 2.15 at 27 C, and 256 MHz falls at coarse 13 to
   15 at tt, in the lower half of the codes.
 - The subtracted share moved the cold drift points only. The hot point is set mostly by the load
-  resistors' tempco, and the stretch limit of 4% is missed at ff by 0.19.
+  resistors' tempco.
 - The AC-coupled, self-biased converter holds its own duty within 0.8% of 50% with mismatch. At CLK
   the worst sample is 48.16% (ss, sample 3), which misses the stretch limit.
+- The stretch limit of 4% on drift is missed at ff by 0.17.
 
 ## Using it
 
@@ -86,7 +84,17 @@ The project needs these tools, which the machine image provides:
 
 - `signoff`, the sign-off command. It judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (`signoff/pending`).
 - ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng.so`), and Icarus Verilog 13.
-- Python 3 with numpy, and pytest for the tests (`.ci/run` installs pytest).
+- Python 3 with numpy, and pytest for the tests (`.ci/run` installs pytest). The datasheet's plots use matplotlib, outside CI.
+
+## Datasheet
+
+doc/datasheet.md is the datasheet for a designer who integrates the macro: pins, operating
+conditions, electrical figures with their minimum, typical and maximum over the corners, trim
+procedure, supply current and area, each figure naming the run that printed it and whether it comes
+from the extracted core or the schematic. Its tables in doc/data are written by
+`python3 tools/collect_results.py --commit COMMIT build/signoff/powtick doc/data` from a finished
+`signoff run`, and its plots in doc/plots by `python3 tools/plots.py doc/data doc/plots`. The figures
+now come from CI 37926d2, and the datasheet lists what is not yet available.
 
 ## Blocks
 
@@ -99,12 +107,12 @@ The project needs these tools, which the machine image provides:
 | powtick_core | cells/powtick_core.spice, drawn by layout/powtick_core.py | Two stages with crossed feedback, two steering blocks, four banks; VBN, VBC and HOLD come from the bias |
 | powtick_cml2cmos | cells/powtick_cml2cmos.spice | NMOS pair with resistor loads, AC coupling into self-biased inverters, latch, CLK buffer, EN park |
 | powtick | cells/powtick.spice | Bias, core, converter, clock gate (sky130_fd_sc_hd__dlclkp_1) and the two prescaler flip-flops (sky130_fd_sc_hd__dfxbp_1) |
-| powtick_logic | rtl/*.sv | Counting window, 12-bit counter, synchronisers, time-out (the search is not built yet) |
+| powtick_trim | rtl/*.sv | Trim logic: the SAR search (powtick_search) around the counting window, 12-bit counter, synchronisers and time-out (powtick_logic); START and MEASURE are sampled on REF with no synchroniser, so they must come from the REF domain |
 
 The SPICE view of `powtick` holds the analog blocks and the kit cells of the clock path. Its ports are
 VDD, VSS, IREF, EN, COARSE (C4 to C0), FINE (F3 to F0), GATE (the logic's busy, which opens the clock
-gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws 0.064 uA at
-tt and 27 C (macro bench).
+gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws 0.006 uA at
+tt and 27 C (macro bench, CI 37926d2).
 
 ## Drawn core
 
@@ -144,6 +152,9 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 | range | benches/range.sp | coarse_range at 27 C (own row) |
 | sweep | benches/sweep.sp | coarse_step (own row) |
 | cml2cmos | benches/cml2cmos.sp | converter_headroom, converter_duty, converter_offset, converter_idd, converter_disabled (own rows) |
+| model | benches/model.py, equations in powtick/model.py | model, jitter (an estimate from .noise) |
+| logic | benches/logic.py, benches/logic_tb.sv, benches/logic_reset_tb.sv | trim_search, logic_bench, logic_reset |
+| flow | benches/flow.py, flow/ | flow_setup, flow_hold, flow_route |
 
 Codes are changed with `alter` while one transient is stopped and resumed, so the ring keeps running
 between trials. The trim, drift, range, sweep, macro and window benches start the ring from a held
@@ -155,12 +166,25 @@ to 20 of the 168 units moved to the latch, each from a latched state, and report
 up to which every ring still runs.
 
 In the window bench, the counter, window and synchronisers run in ngspice through d_cosim with Icarus,
-and the clock gate and prescaler run as transistors inside the macro. Until the error model is built,
-the model's count is taken from the core's own frequency at the same code and corner, from a short run
-beside the window run (its ring output, loaded by the converter). When ngspice rejects an analog step
+and the clock gate and prescaler run as transistors inside the macro. The model's count comes from the
+error model's nominal part of the corner (powtick/params.csv) at the corner's temperature and supply
+and the window's code 16,8. When ngspice rejects an analog step
 after Icarus has already advanced, the shim prints "Error: time reversal (...) in Icarus Shim VPI!"
 and the run goes on with the logic at most that step (a few ps) ahead. The bench counts these lines
 and prints them as `shim_time_reversals`; any other error line still voids the run.
+
+The logic bench runs powtick_trim in Icarus. Its testbench stands in for the analog side: for the
+code that the logic presents, it drives the divided clock at f(code)/4 from a table of 512
+frequencies per part taken from the error model (powtick.model), so the logic's own window,
+synchronisers and counter count it. The cases are tt, ss and ff-like parts, a part with a 4.5% coarse
+step and a 0.43% fine step, parts whose best code is 0 or 511, a stopped ring, the case where the last
+fine trial is the best code, a part exactly on a code, a 20 MHz REF, a 16-cycle window, each
+corner's nominal part of the model and eight parts drawn from the model's population. It prints
+the failed checks, the search's distance from the best code in fine steps, and the unknown output
+bits after RST_N (the reset test). A search at 10 MHz takes 9 or 10 windows of 16 us. The flow
+bench runs the stock OpenROAD flow on powtick_trim with the kit's slow and fast libraries and a 5%
+derate (flow/config.mk, flow/powtick.sdc), and prints the worst setup and hold slack and the
+detailed route's violations.
 
 Every bench loads CLK with the PWM counter's eight flip-flops. Their D inputs are tied low and their
 outputs are unloaded, so the eight stay alike, and benches/clk_load.spice (written by
@@ -176,9 +200,9 @@ minutes when it started from EN low).
 
 `.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
 the drawn core is drawn, extracted and folded, then `signoff run` on both configurations and the
-project's tests run side by side. The table gives the wall time of each run in CI 61c5b37, where
-signoff ran at most eight single-threaded runs at once on 8 cores, so each is close to that run's CPU
-time.
+project's tests run side by side. The table gives the wall time of each run in `.ci/run` of commit
+61c5b37 (a clean clone, with nothing else running on the machine), where signoff ran at most eight
+single-threaded runs at once on 8 cores, so each is close to that run's CPU time.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
@@ -190,17 +214,51 @@ time.
 | sweep (FINE 0) | 3 | 4.6 to 5.7 | 16 |
 | bias, lockup, range, macro, loopgain | 23 | under 1.2 | 13 |
 
-That is about 214 CPU-minutes, and the run took 34 minutes. The window bench dominates. It is the
+That is about 214 CPU-minutes, and the run took 34 minutes (without the core's configuration and
+the tests, which it never reached). The window bench dominates. It is the
 longest single run, and signoff starts the benches in the order of the locked rows, so the window
 bench starts only after the 31 runs of the trim, drift, startup, bias and macro rows, about 14
 minutes in. Since that run the window deck ends half a REF cycle after DONE (2.2 us instead of
 2.55 us) and runs beside its short core run, the drift points read from 60 ns in 105 ns runs, and
-the ring-based benches start their first window at 80 ns instead of 150 ns.
+the ring-based benches start their first window at 80 ns instead of 150 ns. `.ci/run` of commit
+37926d2, with these changes and the lock-up row at three corners, took 38 minutes while other work
+kept the machine's load near 10; its window runs started 19 minutes in and took 16 to 19 minutes.
+
+The model, logic and flow benches came after both runs. In development runs the model bench took
+5.3 CPU-minutes at tt (its ring run most of it), the logic bench 4 s, and the flow bench 8
+CPU-minutes on up to 4 cores. The window bench no longer runs its core deck, because the model gives
+its count. The planted fault steer_bits_swapped redraws and extracts the core and reruns the model
+bench at the three corners, about 5 more minutes at the end of the run, so the whole run is expected
+to take 5 to 10 minutes more than the 30-minute aim, with the window bench and that fault setting
+the wall time. The closing note of the work gives the measured time.
+
+## Error model
+
+powtick/model.py computes f = 1/(4 t_d) with t_d = R_L C_node g(alpha) for each stage, where alpha =
+(63 + COARSE)/168 is the latch share, g(alpha) is an order-4 fit of the stage's normalised delay,
+C_node holds the fixed MIM with the parasitics and the switched units with their measured bend,
+R_L carries the kit's res_high_po tc1 and tc2, and a bias term and a supply term give the drift. The
+model bench fits these at each corner from runs of the extracted core with its bias and converter
+load (coarse 0, 6, 12, 18, 25 and 31 at FINE 0, FINE 0, 8 and 15 at coarse 6 and 25, fresh runs at
+the other temperatures and supplies, a sampled run of 24 copies of each block for the mismatch
+spread, and the stage's `.noise`), then runs the whole macro at the model's trimmed code and prints
+the agreement. `make params` writes the same fits at tt, ss and ff into powtick/params.csv, which the
+population and the window bench read. `python3 -m powtick.model population --parts 2000 --seed 7`
+(`make population`) draws process between the corners and mismatch from the sampled spreads, runs
+the search with window quantization and prints the post-trim yield. In development runs the
+agreement was 0.133% at tt, 0.106% at ss and 0.063% at ff, the jitter estimate 6.7 to 7.6 ps, and the
+population of 2000 parts took 2.8 s of CPU with every part within 0.5% after trim (worst 0.45%) and
+within 8% of drift (worst 4.09%).
 
 ## Not built yet
 
-The error model, the search logic with its bench and flow, `make trim`, and two of the four planted
-faults are not built yet. Each stands on the
-pending list (`signoff/pending`) with its reason. The planted circuit fault (the latch wired as diodes,
-tests/faults/stage_latch_diodes.patch) is aimed at the loopgain bench's latch_start row, and the
-planted layout fault at the core's LVS.
+`make trim`, the production trim of the whole macro on transistors with the search logic in d_cosim
+against a 10 MHz reference, is not built. A search of 9 or 10 windows of 16 us is about 160 us of
+the whole macro, over 10 hours of CPU at the trim bench's rate, so it needs its own shorter plan.
+Every row, cell and planted fault of the specification is built. The pending list
+(`signoff/pending`) holds three findings from the model's fits that are not mended yet: the bit 4
+switches' size, the fine step's fall over the fine range, and the bank's spread at ff. The planted circuit faults are the latch wired as diodes
+(tests/faults/stage_latch_diodes.patch, caught by latch_start) and coarse bits 3 and 4 swapped in
+weight in the schematic and the drawing (tests/faults/steer_bits_swapped.patch, caught by the model
+row); the planted layout fault fails the core's LVS, and the planted logic fault
+(tests/faults/logic_search_comparison.patch) fails logic_bench.

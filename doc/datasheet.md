@@ -1,0 +1,223 @@
+# Powtick datasheet
+
+Powtick is a trimmed 256 MHz clock source in SKY130 (sky130A) for the PWM counter of a buck
+controller. A two-stage differential CML ring of delay-interpolating cells sets the frequency. Each
+stage splits a fixed tail current between its input pair and a cross-coupled pair, and the split
+sets the delay. A 5-bit coarse code moves that split through current-steering cascodes, and a 4-bit
+fine code switches MIM units onto the four ring nodes. The tail current comes from a beta multiplier
+on the load resistors' own material, less a flat share of the 20 uA reference. A CML-to-CMOS
+converter drives CLK.
+
+The trim logic counts CLK through a clock gate and a divide-by-4 prescaler in a window of REF
+cycles, and a successive-approximation search picks the code at test. The code is then fused and
+selected with FUSE_SEL, so the search runs only at test.
+
+Every figure below names the run that printed it. "CI 37926d2" is the `.ci/run` of commit 37926d2
+on a clean clone. Each figure also names its netlist:
+
+- "Extracted core" means the drawn core extracted with Magic (capacitance only), with the bias,
+  converter and kit cells as schematic. Every bench that simulates the whole macro ran this way.
+- "Schematic" means a bench of single blocks (the bias, the converter, or the core's stages, steering
+  and banks) on hand-written SPICE with estimated wire loads.
+- "Model" means the error model (powtick/model.py) with its parameters fitted at the corner;
+  its figures are from development runs of the model bench (`signoff sim signoff/powtick.toml model`).
+
+## Pins
+
+The macro has two views. The SPICE view (`powtick`) holds the analog blocks, the clock gate and the
+prescaler. The trim logic (`powtick_trim`) is SystemVerilog on sky130_fd_sc_hd. Inside the macro,
+CODE drives the SPICE view's COARSE (C4 to C0) and FINE (F3 to F0), BUSY drives GATE, and DIVCLK
+clocks the logic's counter.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.62 to 1.98 V, one supply |
+| IREF | in | | 20 uA reference current, sunk by the macro |
+| EN | in | async | Oscillator enable, CMOS. With EN low CLK is held low and the reference is shunted to VSS |
+| CLK | out | | CMOS clock to the PWM counter |
+| REF | in | | Tester reference, 10 MHz at trim |
+| RST_N | in | async | Logic reset, asserted low asynchronously, released on REF |
+| START | in | REF | Runs a search. Sampled on REF without a synchroniser |
+| MEASURE | in | REF | Counts one window at the present code. Sampled on REF without a synchroniser, and ignored while a search runs |
+| WIN_CYCLES[7:0] | in | REF, static | Window length in REF cycles (160 for trim, 16 for the short check) |
+| TARGET[11:0] | in | REF, static | Count for 256 MHz (1024 with 160 cycles of 10 MHz) |
+| FUSE_CODE[8:0] | in | static | Fused code |
+| FUSE_SEL | in | static | Selects FUSE_CODE onto CODE whenever no search runs |
+| CODE[8:0] | out | REF | Code in use, coarse in [8:4] and fine in [3:0]. Both fields count toward slower |
+| COUNT[11:0] | out | REF | Last window's count, in divided-clock cycles |
+| BUSY | out | REF | High during a search or a window. Opens the clock gate |
+| DONE | out | REF | High once a window or a whole search has finished, until the next START or MEASURE |
+
+START and MEASURE must come from flip-flops clocked by REF. When both are high together, the
+search runs.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference current into IREF | | 20 | | uA |
+| REF frequency at trim | | 10 | 20 | MHz |
+| CLK load | | 8 flip-flops and 30 fF | | |
+
+The benches load CLK with the clock pins of eight sky130_fd_sc_hd__dfxtp_1 and 30 fF of wire. A
+heavier load moves the duty cycle and the converter's current, and has not been simulated.
+
+We sign off three corners: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistor and
+capacitor corners, and ff at 1.98 V and 125 C with low ones. The start-up and bias benches also run
+each corner at the other end of temperature, and the range bench runs every corner at 27 C.
+
+## Electrical characteristics
+
+Min and max are taken over every corner, temperature and mismatch sample that the bench ran. Typ is
+the tt corner, given as a range where tt has several runs. All figures come from CI 37926d2.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist |
+|---|---|---|---|---|---|---|---|
+| Frequency after trim | Searched at each corner's own supply and temperature, 5 mismatch samples | 255.48 | 255.57 to 256.31 | 257.06 | MHz | | Extracted core |
+| Error after trim | As above, against 256 MHz | 0.02 | 0.12 to 0.17 | 0.41 | % | at most 0.5 | Extracted core |
+| Error of the production trim | Searched at 27 C and 1.8 V, no mismatch | 0.04 | 0.04 | 0.26 | % | at most 0.5 | Extracted core |
+| Drift after the 27 C trim | Worst of 8 points over 1.62 to 1.98 V and -40 to 125 C | 3.67 | 3.85 | 4.17 | % | at most 8 (stretch 4) | Extracted core |
+| Frequency change after the 27 C trim | Signed, over the same 8 points | -4.17 | -3.85 to 0.36 | +0.86 | % | | Extracted core |
+| Duty cycle at CLK | At the trimmed code, 5 mismatch samples | 48.16 | 48.90 to 50.67 | 50.67 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
+| Fine step | Mean LSB at the trimmed coarse code, 5 mismatch samples | 0.47 | 0.56 to 0.58 | 0.65 | % | 0.4 to 0.8 | Extracted core |
+| Frequency at code 0 | 27 C | 273.8 | 334.4 | 417.8 | MHz | | Extracted core |
+| Frequency at code 511 | 27 C | 127.3 | 157.6 | 201.4 | MHz | | Extracted core |
+| Coarse range | Code 0 over code 511, 27 C | 2.07 | 2.12 | 2.15 | | at least 1.9 | Extracted core |
+| Largest coarse step | FINE 0, each corner's own supply and temperature | 2.81 | 2.82 | 2.91 | % | at most 4.5 | Extracted core |
+| Start-up time | EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.37 | 0.45 to 0.52 | 0.65 | us | at most 2 | Extracted core |
+| Hold release | EN to the release of the start-up hold, as above | 353 | 424 to 499 | 619 | ns | | Extracted core |
+| First edge | Hold release to the first CLK edge, as above | 5.4 | 6.5 to 13.6 | 16.7 | ns | | Extracted core |
+| Supply current | tt only, code 16,8 (235.0 MHz), logic idle | | 556 | | uA | at most 800 | Extracted core |
+| Supply current with EN low | tt only | | 0.006 | | uA | | Extracted core |
+| Window count against the core's own frequency | One 1.6 us window at code 16,8 (WIN_CYCLES 16), logic in Icarus | 0.02 | 0.02 | 0.84 | counts | at most 2 | Extracted core |
+| Period jitter | Estimate from the stage's .noise, not a transient noise run | 6.7 | 7.0 | 7.6 | ps | printed only | Model, development runs |
+| Model against transistors | Frequency at the model's trimmed code, whole macro on transistors | 0.06 | 0.13 | 0.13 | % | at most 1 | Model and extracted core, development runs |
+
+In CI 37926d2 the window row compared the logic's count with the core's own frequency from a short
+run beside it. The window bench now takes that count from the error model's nominal part of the
+corner, which gave 234.8, 192.1 and 285.8 MHz at code 16,8 against the core's 234.9, 192.1 and
+285.9 MHz. The counts were 94 at tt, 76 at ss and 114 at ff.
+
+The worst duty cycle (48.16%, ss sample 3) and the worst drift (4.17% at ff, 125 C and 1.62 V)
+miss their stretch limits. Both meet the binding limits.
+
+### Design margins
+
+These figures are the blocks' own benches, which a designer who integrates the macro does not need
+to repeat.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist |
+|---|---|---|---|---|---|---|---|
+| Latch gain gm_L R_L | Coarse code 0 | 1.36 | 1.45 | 1.46 | | at least 1.3 | Schematic |
+| Latch gain gm_L R_L | Coarse code 16 | 1.67 | 1.79 | 1.80 | | | Schematic |
+| Latch gain gm_L R_L | Coarse code 31 | 1.96 | 2.10 | 2.12 | | | Schematic |
+| Lock-up margin above code 31 | Latch share, -40 and 125 C, 5 mismatch samples | 0.119 | 0.119 | 0.119 | | at least 0.03 | Schematic |
+| Bias start-up | From a 100 us supply ramp and from EN, -40 and 125 C | 0.27 | 0.27 to 0.36 | 0.43 | us | at most 2 | Schematic |
+| Bias loop gain | Largest over frequency, -40 and 125 C | 0.340 | 0.341 to 0.354 | 0.354 | V/V | at most 0.8 | Schematic |
+| Bias current | Including the 20 uA reference, -40 and 125 C | 35.5 | 37.3 to 44.9 | 49.5 | uA | | Schematic |
+| Converter duty cycle | Converter alone, 256 MHz ring-like input, nominal and 5 samples | 49.27 | 49.95 to 50.28 | 50.42 | % | 48.5 to 51.5 | Schematic |
+| Converter current | As above, with the CLK load | 85 | 123 to 127 | 202 | uA | at most 130 at tt | Schematic |
+| Converter input offset | As above | -7.9 | -7.8 to 3.6 | 3.9 | mV | -10 to 10, reported | Schematic |
+
+The lock-up bench moves 0 to 20 of the 168 unit sources to the latch above code 31, and every ring
+still ran at the top of that ladder, so 0.119 (20/168) is a lower bound.
+
+## Plots
+
+![Frequency against coarse code](plots/sweep.png)
+
+Frequency at CLK against the coarse code at FINE 0, at each corner's own supply and temperature, with
+code 31,15 marked. 256 MHz falls between coarse 14 and 15 at tt, between 3 and 4 at ss (-40 C) and
+near 23 at ff (125 C).
+
+![Frequency against temperature after the 27 C trim](plots/drift.png)
+
+Frequency after a trim at 27 C and 1.8 V, at the three supplies and both ends of temperature. The hot
+points set the drift. At any one temperature the supply moves the frequency by at most 1.33% (ss at
+125 C).
+
+![Start-up from EN](plots/startup.png)
+
+Frequency of each CLK period against the time from EN, for coarse 0 and 31 at FINE 8. The start-up
+hold keeps the ring still until the bias has settled. It is released 353 to 619 ns after EN, the
+first edge follows within 17 ns, and every run is within 1% of its final frequency 31 ns after the
+release. The table behind the plot keeps the first 12 periods after the release and 4 of the later
+ones.
+
+![Duty cycle over mismatch](plots/duty.png)
+
+Duty cycle at CLK for the five mismatch samples of each corner, each at its own trimmed code, with
+the limit and the stretch band.
+
+![Drawn core](layout_core.png)
+
+The drawn core (ring, current switches and capacitor banks).
+
+The tables behind the plots are in doc/data. `tools/collect_results.py` writes them from the signoff
+build folder of a run, and `tools/plots.py` draws the plots from them with matplotlib. Neither runs in
+CI.
+
+## Trim procedure
+
+The production trim runs at 27 C and 1.8 V with a 10 MHz REF:
+
+1. Raise EN at least 2 us before START, so that the ring has started.
+2. Assert RST_N low, then release it with REF running.
+3. Set WIN_CYCLES to 160 and TARGET to 1024, and keep FUSE_SEL low.
+4. Pulse START high for one REF cycle. A START held high starts a new search when the last one ends.
+5. Wait for DONE, then read CODE.
+6. Fuse CODE into FUSE_CODE and tie FUSE_SEL high.
+
+TARGET is the count of divided-clock cycles in the window at 256 MHz, so
+TARGET = 256 MHz x WIN_CYCLES / (4 f_REF), and other REF frequencies up to 20 MHz only change it. The
+12-bit counter holds up to 4095.
+
+The search sets the coarse bits from the MSB with FINE at 0, then the fine bits. It keeps the code
+with the least |COUNT - TARGET| over every window that it counted, and counts one ±1 neighbour on the
+9-bit code when no window has counted it. Each code change waits 8 REF cycles before its window.
+A search at 10 MHz takes 9 or 10 windows of 16 us, so about 0.17 ms. A window whose divided clock
+never returns ends after WIN_CYCLES + 16 REF cycles with a count of 0, which the search reads as too
+slow.
+
+MEASURE with WIN_CYCLES 16 counts one 1.6 us window (102.4 counts at 256 MHz) at the present code.
+We use it to check a fused part.
+
+The error after trim in the table above comes from the trim bench. It runs the same search order on
+the transistors but measures each trial's frequency in ngspice instead of counting it. The search
+logic itself was not part of CI 37926d2, and the production trim on transistors (`make trim`) is not
+built yet.
+
+## Supply current
+
+At tt, 27 C and code 16,8 the macro draws 556 uA with the logic idle and CLK loading its eight
+flip-flops. With EN low it draws 0.006 uA. Only tt has a whole-macro current figure. The blocks'
+own benches give the spread over the corners:
+
+- The bias draws 35 to 49 uA including the 20 uA reference.
+- The converter draws 85 to 202 uA with the CLK load at 256 MHz.
+
+The trim logic's current was not simulated. Its clock gate is closed while BUSY is low, so the
+counter does not toggle once the part is trimmed.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Drawn core (ring, current switches, capacitor banks) | 111.0 x 131.9 um (14,634 um2) | Bounding box of the drawn core, CI 37926d2 |
+| Trim logic | 7570 um2 of cells, in a core about 145 um square | Stock OpenROAD flow, a development run |
+
+The bias, converter, clock gate and prescaler are not drawn yet, so the macro's whole area is not
+known.
+
+## Not yet available
+
+- Jitter from a transient noise run. ngspice has no periodic noise analysis, so the period jitter
+  above is an estimate from .noise.
+- The model's agreement, the jitter estimate and the population in a CI run. In development runs
+  the population of 2000 parts (`python3 -m powtick.model population --parts 2000 --seed 7`) had
+  every part within 0.5% after trim (worst 0.45%) and within 8% of drift (worst 4.09%).
+- The production trim on transistors (`make trim`) with the search logic and a 10 MHz REF.
+- The trim logic's bench, reset test and flow in a CI run. The area above is from a development run.
+- The whole macro's current at ss and ff.
