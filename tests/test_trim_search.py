@@ -45,17 +45,18 @@ echo "best_freq = $&best_freq"
 """
 
 
-def search(tmp_path, clock):
+def run_scripts(tmp_path, name, text):
+    """Run a deck beside copies of the bench's scripts and return its log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     (tmp_path / "benches").mkdir()
-    for name in SCRIPTS:
-        shutil.copy(ROOT / "benches" / name, tmp_path / "benches" / name)
+    for script in SCRIPTS:
+        shutil.copy(ROOT / "benches" / script, tmp_path / "benches" / script)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "search.sp").write_text(deck(clock))
+    (tmp_path / f"{name}.sp").write_text(text)
 
     # spice.run would refuse the search, because every stop prints "simulation interrupted"
-    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True,
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True,
                             text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
@@ -64,6 +65,10 @@ def search(tmp_path, clock):
               and not re.match(r"\s*error: measure\s+(tfirst|tlast)\s", line, re.IGNORECASE)]
     assert not errors, log
     return log
+
+
+def search(tmp_path, clock):
+    return run_scripts(tmp_path, "search", deck(clock))
 
 
 def test_search_keeps_the_nearest_code(tmp_path):
@@ -85,14 +90,8 @@ def test_search_without_a_running_code_reads_as_a_whole_error(tmp_path):
 
 def window(tmp_path, freq):
     """One code_window.ngs reading of a stand-in clock at freq, 20 ns settle and 40 ns span."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    (tmp_path / "benches").mkdir()
-    for name in SCRIPTS:
-        shutil.copy(ROOT / "benches" / name, tmp_path / "benches" / name)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     sources = "\n".join(f"V{node} {node} 0 0" for node in SOURCES)
-    (tmp_path / "window.sp").write_text(f"""\
+    return run_scripts(tmp_path, "window", f"""\
 One window on a stand-in clock
 {sources}
 BCLK clk 0 V = 0.9 + 0.9*sin(2*pi*{freq}*time)
@@ -120,11 +119,6 @@ echo "tnow_end = $&tnow"
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    return log
 
 
 @pytest.mark.parametrize("freq", [256e6, 130e6])

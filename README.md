@@ -36,7 +36,9 @@ converter and kit cells as schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40
 resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. The figures below were printed
 by `.ci/run` of commit 37926d2 on a clean clone with an empty HOME ("CI 37926d2"), which ended with
 SIGNOFF OPEN for the macro (every failure on the pending list) and SIGNOFF PASS for the core. The
-run of the final commit is reported in the work's closing note.
+`.ci/run` of commit 4daf443 ("CI 4daf443"), which added the model, logic and flow benches, ended with
+SIGNOFF PASS for both configurations and printed the same figures for every row of the first table
+but the window row, which now counts against the error model (second table).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -55,6 +57,14 @@ run of the final commit is reported in the work's closing note.
 | Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | CI 37926d2 |
 | Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 37926d2 |
 | Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 37926d2 |
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Model against transistors at the model's trimmed code (%) | 0.13 (code 12,7) | 0.11 (code 0,9) | 0.06 (code 22,4) | 1 | CI 4daf443 |
+| Period jitter, an estimate from .noise (ps) | 6.96 | 6.70 | 7.60 | printed only | CI 4daf443 |
+| Window count error against the model's count at code 16,8 (counts) | 0.07 | 0.85 | 0.32 | 2 | CI 4daf443 |
+| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.76; 0; 0 | | | 1; 0; 0 | CI 4daf443 |
+| Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | CI 4daf443 |
 
 What these numbers say about the plan:
 
@@ -224,13 +234,14 @@ the ring-based benches start their first window at 80 ns instead of 150 ns. `.ci
 37926d2, with these changes and the lock-up row at three corners, took 38 minutes while other work
 kept the machine's load near 10; its window runs started 19 minutes in and took 16 to 19 minutes.
 
-The model, logic and flow benches came after both runs. In development runs the model bench took
-5.3 CPU-minutes at tt (its ring run most of it), the logic bench 4 s, and the flow bench 8
-CPU-minutes on up to 4 cores. The window bench no longer runs its core deck, because the model gives
-its count. The planted fault steer_bits_swapped redraws and extracts the core and reruns the model
-bench at the three corners, about 5 more minutes at the end of the run, so the whole run is expected
-to take 5 to 10 minutes more than the 30-minute aim, with the window bench and that fault setting
-the wall time. The closing note of the work gives the measured time.
+`.ci/run` of commit 4daf443, with the model, logic and flow benches, took 34 minutes on an idle
+machine: 26 minutes for the rows of `signoff/powtick.toml`, then 8 minutes for its planted faults.
+Its runs took 39 minutes of CPU for the window bench (10.6 to 15.3 a run, starting 10.5 minutes in),
+39 for trim, 29 for startup, 17 for the model bench (5 to 6 a run), 16 each for drift and cml2cmos,
+10.5 for sweep, 8 for lock-up, 6 for the flow and under 7 for the rest, about 190 CPU-minutes, and
+the planted faults about 20 more. The run misses the 30-minute aim by about 4 minutes. The window
+bench sets the wall time of the rows, and the planted fault steer_bits_swapped, which redraws and
+extracts the core and reruns the model bench at the three corners, sets the 8 minutes after them.
 
 ## Error model
 
@@ -245,10 +256,10 @@ spread, and the stage's `.noise`), then runs the whole macro at the model's trim
 the agreement. `make params` writes the same fits at tt, ss and ff into powtick/params.csv, which the
 population and the window bench read. `python3 -m powtick.model population --parts 2000 --seed 7`
 (`make population`) draws process between the corners and mismatch from the sampled spreads, runs
-the search with window quantization and prints the post-trim yield. In development runs the
-agreement was 0.133% at tt, 0.106% at ss and 0.063% at ff, the jitter estimate 6.7 to 7.6 ps, and the
-population of 2000 parts took 2.8 s of CPU with every part within 0.5% after trim (worst 0.45%) and
-within 8% of drift (worst 4.09%).
+the search with window quantization and prints the post-trim yield. In CI 4daf443 the agreement was
+0.13% at tt, 0.11% at ss and 0.06% at ff, and the jitter estimate 6.7 to 7.6 ps. In a development
+run the population of 2000 parts took 2.8 s of CPU, with every part within 0.5% after trim (worst
+0.45%) and within 8% of drift (worst 4.09%).
 
 ## Not built yet
 

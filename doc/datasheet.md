@@ -19,8 +19,9 @@ on a clean clone. Each figure also names its netlist:
   converter and kit cells as schematic. Every bench that simulates the whole macro ran this way.
 - "Schematic" means a bench of single blocks (the bias, the converter, or the core's stages, steering
   and banks) on hand-written SPICE with estimated wire loads.
-- "Model" means the error model (powtick/model.py) with its parameters fitted at the corner;
-  its figures are from development runs of the model bench (`signoff sim signoff/powtick.toml model`).
+- "Model" means the error model (powtick/model.py) with its parameters fitted at the corner. Its
+  figures are from "CI 4daf443", the `.ci/run` of commit 4daf443, which also printed every figure
+  of CI 37926d2 below again except the window count.
 
 ## Pins
 
@@ -92,8 +93,8 @@ the tt corner, given as a range where tt has several runs. All figures come from
 | Supply current | tt only, code 16,8 (235.0 MHz), logic idle | | 556 | | uA | at most 800 | Extracted core |
 | Supply current with EN low | tt only | | 0.006 | | uA | | Extracted core |
 | Window count against the core's own frequency | One 1.6 us window at code 16,8 (WIN_CYCLES 16), logic in Icarus | 0.02 | 0.02 | 0.84 | counts | at most 2 | Extracted core |
-| Period jitter | Estimate from the stage's .noise, not a transient noise run | 6.7 | 7.0 | 7.6 | ps | printed only | Model, development runs |
-| Model against transistors | Frequency at the model's trimmed code, whole macro on transistors | 0.06 | 0.13 | 0.13 | % | at most 1 | Model and extracted core, development runs |
+| Period jitter | Estimate from the stage's .noise, not a transient noise run | 6.7 | 7.0 | 7.6 | ps | printed only | Model, CI 4daf443 |
+| Model against transistors | Frequency at the model's trimmed code, whole macro on transistors | 0.06 | 0.13 | 0.13 | % | at most 1 | Model and extracted core, CI 4daf443 |
 
 In CI 37926d2 the window row compared the logic's count with the core's own frequency from a short
 run beside it. The window bench now takes that count from the error model's nominal part of the
@@ -186,7 +187,8 @@ We use it to check a fused part.
 
 The error after trim in the table above comes from the trim bench. It runs the same search order on
 the transistors but measures each trial's frequency in ngspice instead of counting it. The search
-logic itself was not part of CI 37926d2, and the production trim on transistors (`make trim`) is not
+logic itself runs in the logic bench on model parts, where in CI 4daf443 it landed within 0.76 fine
+steps of the best code over every case, and the production trim on transistors (`make trim`) is not
 built yet.
 
 ## Supply current
@@ -215,9 +217,9 @@ known.
 
 - Jitter from a transient noise run. ngspice has no periodic noise analysis, so the period jitter
   above is an estimate from .noise.
-- The model's agreement, the jitter estimate and the population in a CI run. In development runs
-  the population of 2000 parts (`python3 -m powtick.model population --parts 2000 --seed 7`) had
+- The population in a CI run. In a development run the population of 2000 parts (`python3 -m powtick.model population --parts 2000 --seed 7`) had
   every part within 0.5% after trim (worst 0.45%) and within 8% of drift (worst 4.09%).
 - The production trim on transistors (`make trim`) with the search logic and a 10 MHz REF.
-- The trim logic's bench, reset test and flow in a CI run. The area above is from a development run.
+- The trim logic's placed area in a CI run. The area above is from a development run; CI 4daf443
+  ran the flow with 1.84 ns of setup slack, 0.12 ns of hold slack and no route violation.
 - The whole macro's current at ss and ff.
