@@ -4,7 +4,6 @@ import csv
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -43,44 +42,6 @@ COPIES = 24
 SAMPLE_SEED = 17
 PROBE_DRAIN = 0.5
 BANK_CODES = (0, 1, 2, 4, 8, 15)
-
-
-# RUNNING DECKS
-
-INTERRUPTED = re.compile(r"simulation interrupted", re.IGNORECASE)
-STOPPED = re.compile(r"condition met: stop")
-
-
-def run_deck(deck_text, folder, name):
-    """spice.run, except that a run stopped at its own breakpoints may say it was interrupted.
-
-    Every 'simulation interrupted' line must answer a 'condition met: stop' line;
-    any other fatal line voids the run as in spice.run.
-    """
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise spice.SpiceError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    check_log(text, log)
-    return text
-
-
-def check_log(text, where):
-    fatal = [pattern for pattern in spice.FATAL if pattern.pattern != INTERRUPTED.pattern]
-    for line in text.splitlines():
-        if any(pattern.search(line) for pattern in fatal):
-            raise spice.SpiceError(f"ngspice reported '{line.strip()}' in {where}")
-    interrupted = len(INTERRUPTED.findall(text))
-    stopped = len(STOPPED.findall(text))
-    if interrupted != stopped:
-        raise spice.SpiceError(f"{where}: {interrupted} interrupted runs against {stopped} "
-                               "breakpoints reached")
 
 
 # NETLIST PIECES
@@ -497,7 +458,7 @@ def main():
 
     def timed(name, deck):
         before = child_cpu()
-        log = run_deck(deck, folder, name)
+        log = spice.run(deck, folder, name, stops=True)
         cpu[name] = child_cpu() - before
         return log
 

@@ -6,11 +6,13 @@ import subprocess
 from pathlib import Path
 
 # Lines that void a run even when ngspice exits 0
+INTERRUPTED = re.compile(r"simulation interrupted", re.IGNORECASE)
+STOPPED = re.compile(r"condition met: stop")
 FATAL = [
     re.compile(r"^\s*error", re.IGNORECASE),
     re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
     re.compile(r"unable to open", re.IGNORECASE),
-    re.compile(r"simulation interrupted", re.IGNORECASE),
+    INTERRUPTED,
     re.compile(r"timestep too small", re.IGNORECASE),
 ]
 
@@ -39,8 +41,12 @@ def environment():
     return env
 
 
-def run(deck_text, folder, name):
-    """Write a deck into folder, run ngspice in batch mode there and return its log."""
+def run(deck_text, folder, name, stops=False):
+    """Write a deck into folder, run ngspice in batch mode there and return its log.
+
+    With stops, the deck pauses itself with 'stop when', so every 'simulation
+    interrupted' line must answer a 'condition met: stop' line.
+    """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -51,18 +57,23 @@ def run(deck_text, folder, name):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    check(text, log)
+    check(text, log, stops)
     return text
 
 
-def check(text, log="the log"):
+def check(text, log="the log", stops=False):
     """Raise on the first fatal line of a log; return the count of shim time reversals."""
+    fatal = [pattern for pattern in FATAL if not (stops and pattern is INTERRUPTED)]
     reversals = 0
     for line in text.splitlines():
         if SHIM_TIME_REVERSAL.match(line):
             reversals += 1
-        elif any(pattern.search(line) for pattern in FATAL):
+        elif any(pattern.search(line) for pattern in fatal):
             raise SpiceError(f"ngspice reported '{line.strip()}' in {log}")
+    if stops:
+        interrupted, stopped = len(INTERRUPTED.findall(text)), len(STOPPED.findall(text))
+        if interrupted != stopped:
+            raise SpiceError(f"{log}: {interrupted} interrupted runs against {stopped} breakpoints reached")
     return reversals
 
 

@@ -475,17 +475,6 @@ def test_fresh_points_cover_the_other_temperatures_and_supplies():
     assert bench.fresh_points(125.0, 1.98) == [(-40.0, 1.98), (27.0, 1.98), (125.0, 1.62)]
 
 
-def test_log_check_takes_only_the_breakpoints_own_interruptions():
-    good = "3 : condition met: stop  when time > 9e-08\ntran simulation interrupted\n"
-    bench.check_log(good, "ring.log")
-    with pytest.raises(spice.SpiceError):
-        bench.check_log(good + "simulation interrupted\n", "ring.log")
-    with pytest.raises(spice.SpiceError):
-        bench.check_log(good + "Error: no such vector\n", "ring.log")
-    with pytest.raises(spice.SpiceError):
-        bench.check_log("doAnalyses: TRAN:  Timestep too small\n", "ring.log")
-
-
 def test_window_frequency_on_a_known_ring():
     time_axis = np.arange(0, 100e-9, 10e-12)
     ring = 0.3 * np.sin(2 * np.pi * 256e6 * time_axis)

@@ -76,3 +76,16 @@ def test_shim_time_reversal_is_counted_and_other_errors_still_fail():
     with pytest.raises(spice.SpiceError):
         spice.check("Error: time reversal in something else\n")
     assert spice.check("no errors here\n") == 0
+
+
+def test_stopped_runs_take_only_the_breakpoints_own_interruptions():
+    good = "3 : condition met: stop  when time > 9e-08\ntran simulation interrupted\n"
+    assert spice.check(good, stops=True) == 0
+    with pytest.raises(spice.SpiceError):
+        spice.check(good)
+    with pytest.raises(spice.SpiceError):
+        spice.check(good + "simulation interrupted\n", stops=True)
+    with pytest.raises(spice.SpiceError):
+        spice.check(good + "Error: no such vector\n", stops=True)
+    with pytest.raises(spice.SpiceError):
+        spice.check("doAnalyses: TRAN:  Timestep too small\n", stops=True)

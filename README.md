@@ -31,8 +31,10 @@ material, so that it scales as T/R and the latch's gm_L R_L holds over temperatu
 
 ## Results
 
-Every row of `signoff/powtick.toml` runs on the extracted core (see Drawn core), with the bias,
-converter and kit cells as schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
+The benches of the whole macro (trim, drift, startup, macro, range, sweep, window and the model
+bench's transistor run) run on the extracted core (see Drawn core), with the bias, converter and kit
+cells as schematic. The loopgain, lock-up, bias and cml2cmos benches run their blocks from the
+schematic. The last column of each table says which. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
 resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. The figures below were printed
 by `.ci/run` of commit 37926d2 on a clean clone with an empty HOME ("CI 37926d2"), which ended with
 SIGNOFF OPEN for the macro (every failure on the pending list) and SIGNOFF PASS for the core. The
@@ -40,31 +42,31 @@ SIGNOFF OPEN for the macro (every failure on the pending list) and SIGNOFF PASS 
 SIGNOFF PASS for both configurations and printed the same figures for every row of the first table
 but the window row, which now counts against the error model (second table).
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Run, netlist |
 |---|---|---|---|---|---|
-| Frequency error after trim, 5 mismatch samples (%) | 0.12 to 0.17 | 0.02 to 0.41 | 0.03 to 0.25 | 0.5 | CI 37926d2 |
-| Trimmed code (coarse), 5 samples | 13 to 15 | 1 to 5 | 22 to 23 | | CI 37926d2 |
-| Duty cycle at CLK at the trimmed code, 5 samples (%) | 48.9 to 50.7 | 48.2 to 50.7 | 49.2 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | CI 37926d2 |
-| Fine step at the trimmed coarse code, 5 samples (%) | 0.56 to 0.58 | 0.63 to 0.65 | 0.47 to 0.50 | 0.4 to 0.8 | CI 37926d2 |
-| Error of the 27 C, 1.8 V trim (%) | 0.04 | 0.26 | 0.16 | 0.5 | CI 37926d2 |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.85 | 3.67 | 4.17 | 8 (stretch 4) | CI 37926d2 |
-| Supply current at code 16,8, logic idle (uA); with EN low | 556; 0.006 | | | 800 | CI 37926d2 |
-| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.45 to 0.52 | 0.53 to 0.65 | 0.37 to 0.42 | 2 | CI 37926d2 |
-| Window count error against the core's own frequency at code 16,8 (counts) | 0.02 (94 counts) | 0.84 (76 counts) | 0.35 (114 counts) | 2 | CI 37926d2 |
-| gm_L R_L at coarse codes 0, 16 and 31 | 1.45, 1.79, 2.10 | 1.36, 1.67, 1.96 | 1.46, 1.80, 2.12 | 1.3 at code 0 (own row) | CI 37926d2 |
-| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 334.4 and 157.6 | 273.8 and 127.3 | 417.8 and 201.4 | | CI 37926d2 |
-| Coarse range at 27 C; largest coarse step (%) | 2.12; 2.82 | 2.15; 2.91 | 2.07; 2.81 | 1.9; 4.5 (own rows) | CI 37926d2 |
-| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | CI 37926d2 |
-| Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 37926d2 |
-| Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 37926d2 |
+| Frequency error after trim, 5 mismatch samples (%) | 0.12 to 0.17 | 0.02 to 0.41 | 0.03 to 0.25 | 0.5 | CI 37926d2, extracted |
+| Trimmed code (coarse), 5 samples | 13 to 15 | 1 to 5 | 22 to 23 | | CI 37926d2, extracted |
+| Duty cycle at CLK at the trimmed code, 5 samples (%) | 48.9 to 50.7 | 48.2 to 50.7 | 49.2 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | CI 37926d2, extracted |
+| Fine step at the trimmed coarse code, 5 samples (%) | 0.56 to 0.58 | 0.63 to 0.65 | 0.47 to 0.50 | 0.4 to 0.8 | CI 37926d2, extracted |
+| Error of the 27 C, 1.8 V trim (%) | 0.04 | 0.26 | 0.16 | 0.5 | CI 37926d2, extracted |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.85 | 3.67 | 4.17 | 8 (stretch 4) | CI 37926d2, extracted |
+| Supply current at code 16,8, logic idle (uA); with EN low | 556; 0.006 | | | 800 | CI 37926d2, extracted |
+| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.45 to 0.52 | 0.53 to 0.65 | 0.37 to 0.42 | 2 | CI 37926d2, extracted |
+| Window count error against the core's own frequency at code 16,8 (counts) | 0.02 (94 counts) | 0.84 (76 counts) | 0.35 (114 counts) | 2 | CI 37926d2, extracted |
+| gm_L R_L at coarse codes 0, 16 and 31 | 1.45, 1.79, 2.10 | 1.36, 1.67, 1.96 | 1.46, 1.80, 2.12 | 1.3 at code 0 (own row) | CI 37926d2, schematic |
+| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 334.4 and 157.6 | 273.8 and 127.3 | 417.8 and 201.4 | | CI 37926d2, extracted |
+| Coarse range at 27 C; largest coarse step (%) | 2.12; 2.82 | 2.15; 2.91 | 2.07; 2.81 | 1.9; 4.5 (own rows) | CI 37926d2, extracted |
+| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | CI 37926d2, schematic |
+| Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 37926d2, schematic |
+| Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 37926d2, schematic |
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Run, netlist |
 |---|---|---|---|---|---|
-| Model against transistors at the model's trimmed code (%) | 0.13 (code 12,7) | 0.11 (code 0,9) | 0.06 (code 22,4) | 1 | CI 4daf443 |
-| Period jitter, an estimate from .noise (ps) | 6.96 | 6.70 | 7.60 | printed only | CI 4daf443 |
-| Window count error against the model's count at code 16,8 (counts) | 0.07 | 0.85 | 0.32 | 2 | CI 4daf443 |
-| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.76; 0; 0 | | | 1; 0; 0 | CI 4daf443 |
-| Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | CI 4daf443 |
+| Model against transistors at the model's trimmed code (%) | 0.13 (code 12,7) | 0.11 (code 0,9) | 0.06 (code 22,4) | 1 | CI 4daf443, model and extracted |
+| Period jitter, an estimate from .noise (ps) | 6.96 | 6.70 | 7.60 | printed only | CI 4daf443, model |
+| Window count error against the model's count at code 16,8 (counts) | 0.07 | 0.85 | 0.32 | 2 | CI 4daf443, extracted, against the model |
+| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.76; 0; 0 | | | 1; 0; 0 | CI 4daf443, RTL |
+| Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | CI 4daf443, RTL |
 
 What these numbers say about the plan:
 
@@ -211,37 +213,34 @@ minutes when it started from EN low).
 `.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
 the drawn core is drawn, extracted and folded, then `signoff run` on both configurations and the
 project's tests run side by side. The table gives the wall time of each run in `.ci/run` of commit
-61c5b37 (a clean clone, with nothing else running on the machine), where signoff ran at most eight
+4daf443 (a clean clone, with nothing else running on the machine), where signoff ran at most eight
 single-threaded runs at once on 8 cores, so each is close to that run's CPU time.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| window | 3 | 17 to 20 | 54 |
-| trim | 15 (3 corners, 5 samples) | 2.7 to 3.6 | 48 |
-| startup | 6 (3 corners, 2 temperatures) | 5.6 to 6.8 | 38 |
-| drift | 3 | 7.1 to 9.5 | 27 |
-| cml2cmos | 18 | 1 | 18 |
-| sweep (FINE 0) | 3 | 4.6 to 5.7 | 16 |
-| bias, lockup, range, macro, loopgain | 23 | under 1.2 | 13 |
+| window | 3 | 10.6 to 15.3 | 39 |
+| trim | 15 (3 corners, 5 samples) | 1.9 to 3.1 | 39 |
+| startup | 6 (3 corners, 2 temperatures) | 4.2 to 5.4 | 29 |
+| model | 3 | 5.0 to 6.0 | 17 |
+| cml2cmos | 18 | 0.7 to 1.1 | 16 |
+| drift | 3 | 4.9 to 5.5 | 15 |
+| sweep (FINE 0) | 3 | 3.2 to 3.8 | 10.5 |
+| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.2 to 0.4 | 8 |
+| flow (up to 4 cores) | 1 | 5.9 | 6 |
+| bias, range, macro, loopgain, logic | 14 | under 0.8 | 7 |
 
-That is about 214 CPU-minutes, and the run took 34 minutes (without the core's configuration and
-the tests, which it never reached). The window bench dominates. It is the
-longest single run, and signoff starts the benches in the order of the locked rows, so the window
-bench starts only after the 31 runs of the trim, drift, startup, bias and macro rows, about 14
-minutes in. Since that run the window deck ends half a REF cycle after DONE (2.2 us instead of
-2.55 us) and runs beside its short core run, the drift points read from 60 ns in 105 ns runs, and
-the ring-based benches start their first window at 80 ns instead of 150 ns. `.ci/run` of commit
-37926d2, with these changes and the lock-up row at three corners, took 38 minutes while other work
-kept the machine's load near 10; its window runs started 19 minutes in and took 16 to 19 minutes.
+That is about 190 CPU-minutes for the rows, and the planted faults take about 20 more. The run took
+34 minutes: 26 for the rows and 8 for the faults, so it misses the 30-minute aim by about 4
+minutes. The `.ci/run` of the next commit, d7b3298, with the same benches, took 39 minutes (29 and
+10). The window bench sets the rows' wall time. It is the longest single run, and signoff starts
+the benches in the order of the locked rows, so it starts only after the runs of the trim, drift,
+startup, bias and macro rows, about 10.5 minutes in. The planted fault steer_bits_swapped, which
+redraws and extracts the core and reruns the model bench at the three corners, sets the time after
+the rows.
 
-`.ci/run` of commit 4daf443, with the model, logic and flow benches, took 34 minutes on an idle
-machine: 26 minutes for the rows of `signoff/powtick.toml`, then 8 minutes for its planted faults.
-Its runs took 39 minutes of CPU for the window bench (10.6 to 15.3 a run, starting 10.5 minutes in),
-39 for trim, 29 for startup, 17 for the model bench (5 to 6 a run), 16 each for drift and cml2cmos,
-10.5 for sweep, 8 for lock-up, 6 for the flow and under 7 for the rest, about 190 CPU-minutes, and
-the planted faults about 20 more. The run misses the 30-minute aim by about 4 minutes. The window
-bench sets the wall time of the rows, and the planted fault steer_bits_swapped, which redraws and
-extracts the core and reruns the model bench at the three corners, sets the 8 minutes after them.
+The earlier `.ci/run` of commit 61c5b37, before the model, logic and flow benches and before the
+window, drift and start-up cuts, took 34 minutes for the macro's rows alone (214 CPU-minutes; window
+17 to 20 minutes a run, starting 14 minutes in).
 
 ## Error model
 
