@@ -73,6 +73,18 @@ flow:
 crossings:
 	sh runs/crossings/run.sh
 
+# PRODUCTION TRIM
+# Outside CI. The search logic in d_cosim trims the whole macro at one corner, and
+# tools/trim_record.py writes the run's record to runs/trim, failed runs too.
+FREF ?= 10e6
+WIN_CYCLES ?= 160
+.PHONY: trim check-trim-args
+trim: check-trim-args layout-netlist
+	$(PYTHON) tools/trim_record.py --corner "$(CORNER)" --fref "$(FREF)" --win-cycles "$(WIN_CYCLES)"
+
+check-trim-args:
+	@$(PYTHON) tools/trim_record.py --corner "$(CORNER)" --fref "$(FREF)" --win-cycles "$(WIN_CYCLES)" --check
+
 # MODEL
 # The model bench's block runs at each corner, joined into the committed parameter table
 MODEL_RUNS := build/model

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from powtick import icarus, measure, model, post, spice  # noqa: E402
+from powtick import icarus, macro, measure, model, post, spice  # noqa: E402
 
 CODE = (16, 8)
 WIN_CYCLES = 16
@@ -19,41 +19,6 @@ MEASURE_AT = 250e-9      # the first REF rising edge after the reset synchronise
 # return through two synchronisers), so the run ends half a cycle later
 T_STOP = MEASURE_AT + (WIN_CYCLES + 3.5) / F_REF
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-
-
-def code_sources(vdd):
-    coarse, fine = CODE
-    lines = []
-    for bit in range(5):
-        level = vdd if coarse >> bit & 1 else 0
-        lines.append(f"VC{bit} c{bit} 0 {level}")
-    for bit in range(4):
-        level = vdd if fine >> bit & 1 else 0
-        lines.append(f"VF{bit} f{bit} 0 {level}")
-    return "\n".join(lines)
-
-
-def macro_lines(env, gate):
-    return f"""\
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/cells/powtick.spice
-.include {ROOT}/benches/clk_load.spice
-
-VDD vdd 0 {env['vdd']}
-IREF 0 iref 20u
-RIREF iref 0 10meg
-* Enabled from the operating point; the ring starts from a held imbalance
-* instead of the start-up hold, which the startup bench covers
-VEN en_src 0 {env['vdd']}
-REN en_src en 1k
-.ic v(xdut.xcore.s1p)={env['vdd']} v(xdut.xcore.s1n)={env['vdd'] - 0.3}
-{code_sources(env['vdd'])}
-XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 {gate} clk divclk powtick
-XLOAD clk vdd 0 clk_load
-"""
-
 
 def window_deck(env):
     vdd = env["vdd"]
@@ -64,7 +29,7 @@ def window_deck(env):
     saved = " ".join(f"v(count{bit})" for bit in range(12))
     return f"""\
 Powtick counting window on the whole macro
-{macro_lines(env, 'gate')}
+{macro.macro_lines(env, 'gate', macro.fixed_code(*CODE, vdd))}
 * REFERENCE AND CONTROLS
 * Tester drivers with 1 ns edges behind 50 Ohm, into the logic's input pins
 VREF ref_src 0 pulse(0 {vdd} 50n 1n 1n {half - 1e-9} {1 / F_REF})
@@ -89,7 +54,7 @@ alogic [d_rst_n d_ref d_divclk d_measure d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0
 atoanalog [d_busy d_done {bits}] [busy_out done {analog}] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 * The logic's gate-enable driver
-RGATE busy_out gate 1k
+RGATE busy_out gate {macro.DRIVER_OHMS:g}
 
 .control
 save v(done) {saved} v(divclk)
@@ -104,7 +69,7 @@ wrdata divclk.dat v(divclk)
 def main():
     env = spice.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(macro.SPICEINIT)
 
     # LOGIC IMAGE
     icarus.build_image(folder / "window_cosim.vvp")

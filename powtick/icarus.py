@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 RTL = ["benches/window_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
        "rtl/powtick_window.sv", "rtl/powtick_logic.sv"]
+TRIM_RTL = ["benches/trim_cosim.sv", "rtl/powtick_sync.sv", "rtl/powtick_counter.sv",
+            "rtl/powtick_window.sv", "rtl/powtick_logic.sv", "rtl/powtick_search.sv",
+            "rtl/powtick_trim.sv"]
 
 
 def build_image(image, sources=None):
