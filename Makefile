@@ -73,6 +73,13 @@ flow:
 crossings:
 	sh runs/crossings/run.sh
 
+# FINE SWEEP
+# Outside CI. Every fine code at three coarse codes and three corners, recorded in
+# runs/fine/fine_sweep.txt
+.PHONY: fine-sweep
+fine-sweep: layout-netlist
+	sh runs/fine/run.sh
+
 # PRODUCTION TRIM
 # Outside CI. The search logic in d_cosim trims the whole macro at one corner, and
 # tools/trim_record.py writes the run's record to runs/trim, failed runs too.

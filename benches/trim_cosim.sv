@@ -41,16 +41,21 @@ module powtick_trim_cosim (
   // WINDOW REPORT
   // One line for each window that ends, with the code that it counted, and one
   // when the search has finished. A window's code is the one sampled before its
-  // DONE, because the search moves on at the edge where the window ends.
+  // DONE, because the search moves on at the edge where the window ends. Each
+  // line is flushed, so that a run stopped early keeps the windows it finished.
   logic [8:0] last_code = '0;
   logic       last_window_done = 1'b0;
   logic       last_done = 1'b0;
 
   always @(negedge stimulus[22]) begin
-    if (trim.window_done === 1'b1 && last_window_done !== 1'b1)
+    if (trim.window_done === 1'b1 && last_window_done !== 1'b1) begin
       $display("TRIM WINDOW %0.1f %0d %0d", $realtime, last_code, count);
-    if (response[9] === 1'b1 && last_done !== 1'b1)
+      $fflush;
+    end
+    if (response[9] === 1'b1 && last_done !== 1'b1) begin
       $display("TRIM DONE %0.1f %0d %0d", $realtime, response[8:0], trim.search.best_error);
+      $fflush;
+    end
     last_code = response[8:0];
     last_window_done = trim.window_done;
     last_done = response[9];

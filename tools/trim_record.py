@@ -72,7 +72,7 @@ def logic_lines(folder):
         return ["(no run folder)"]
     log = folder / f"{BENCH}.log"
     if not log.is_file():
-        return [f"(no {log.name} in {folder})"]
+        return [f"(no {log.name} in {folder.relative_to(ROOT)})"]
     return TRIM_LINE.findall(log.read_text(errors="replace")) or ["(the logic printed no TRIM line)"]
 
 
@@ -140,7 +140,7 @@ def main(argv=None):
         verdict = "finished"
     record.tail = [
         f"ended: {ended.isoformat(timespec='seconds')}",
-        f"cpu_s: {cpu_seconds():.0f} (user and system time of every process of the run)",
+        f"cpu_s: {cpu_seconds():.0f} (user and system time of the run's processes that ended and were waited for)",
         f"wall_s: {(ended - started).total_seconds():.0f}",
         f"status: {verdict}",
         "",
@@ -163,7 +163,7 @@ def figures(folder):
         return ["(no run folder)"]
     log = folder / "command.log"
     if not log.is_file():
-        return [f"(no command.log in {folder})"]
+        return [f"(no command.log in {folder.relative_to(ROOT)})"]
     return log.read_text(errors="replace").splitlines()
 
 
