@@ -24,8 +24,8 @@ CLK_PERIODS = 64
 CLK_READ = 400e-9            # 64 periods down to 160 MHz
 
 
-def bits(value, width, high="high", low="low"):
-    return " ".join(high if value >> bit & 1 else low for bit in reversed(range(width)))
+def level(value, bit):
+    return "high" if value >> bit & 1 else "low"
 
 
 def trim_deck(env, f_ref, win_cycles, target):
@@ -34,10 +34,14 @@ def trim_deck(env, f_ref, win_cycles, target):
     half = period / 2
     start_at = 50e-9 + START_EDGE * period
     t_stop = start_at + MAX_WINDOWS * (win_cycles + WINDOW_OVERHEAD_CYCLES) * period
-    code_nets = "c4 c3 c2 c1 c0 f3 f2 f1 f0"
-    code_digital = " ".join(f"d_{net}" for net in code_nets.split())
-    code_logic = " ".join(f"{net}_logic" for net in code_nets.split())
-    drivers = "\n".join(f"R{net.upper()} {net}_logic {net} {macro.DRIVER_OHMS:g}" for net in code_nets.split())
+    code_nets = "c4 c3 c2 c1 c0 f3 f2 f1 f0".split()
+    drivers = "\n".join(f"R{net.upper()} {net}_logic {net} {macro.DRIVER_OHMS:g}" for net in code_nets)
+    inputs = [("rst_n", "d_rst_n"), ("ref", "d_ref"), ("divclk", "d_divclk"), ("start", "d_start")]
+    inputs += [(level(win_cycles, bit), f"d_w{bit}") for bit in reversed(range(8))]
+    inputs += [(level(target, bit), f"d_t{bit}") for bit in reversed(range(12))]
+    outputs = [("d_busy", "busy_out"), ("d_done", "done")]
+    outputs += [(f"d_{net}", f"{net}_logic") for net in code_nets]
+    logic = macro.logic_lines(vdd, inputs, outputs, IMAGE, "trimlogic")
     return f"""\
 Powtick production trim on the whole macro
 {macro.macro_lines(env, 'gate', drivers)}
@@ -55,19 +59,7 @@ VHIGH high 0 {vdd}
 VLOW low 0 0
 
 * TRIM LOGIC
-atodigital [rst_n ref divclk start {bits(win_cycles, 8)} {bits(target, 12)}]
-+ [d_rst_n d_ref d_divclk d_start {' '.join(f'd_w{bit}' for bit in reversed(range(8)))} {' '.join(f'd_t{bit}' for bit in reversed(range(12)))}]
-+ todigital
-.model todigital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-alogic [d_rst_n d_ref d_divclk d_start {' '.join(f'd_w{bit}' for bit in reversed(range(8)))} {' '.join(f'd_t{bit}' for bit in reversed(range(12)))}]
-+ [d_busy d_done {code_digital}]
-+ trimlogic
-.model trimlogic d_cosim simulation="ivlng" sim_args=["{IMAGE}"] delay=10p
-atoanalog [d_busy d_done {code_digital}] [busy_out done {code_logic}] toanalog
-.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
-* The logic's gate-enable driver
-RGATE busy_out gate {macro.DRIVER_OHMS:g}
-
+{logic}
 .control
 save v(clk) v(done)
 stop when v(done) > {0.75 * vdd}

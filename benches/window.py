@@ -23,9 +23,11 @@ T_STOP = MEASURE_AT + (WIN_CYCLES + 3.5) / F_REF
 def window_deck(env):
     vdd = env["vdd"]
     half = 0.5 / F_REF
-    bits = " ".join(f"d_c{bit}" for bit in reversed(range(12)))
-    levels = " ".join("high" if WIN_CYCLES >> bit & 1 else "low" for bit in reversed(range(8)))
-    analog = " ".join(f"count{bit}" for bit in reversed(range(12)))
+    inputs = [("rst_n", "d_rst_n"), ("ref", "d_ref"), ("divclk", "d_divclk"), ("measure", "d_measure")]
+    inputs += [("high" if WIN_CYCLES >> bit & 1 else "low", f"d_w{bit}") for bit in reversed(range(8))]
+    outputs = [("d_busy", "busy_out"), ("d_done", "done")]
+    outputs += [(f"d_c{bit}", f"count{bit}") for bit in reversed(range(12))]
+    logic = macro.logic_lines(vdd, inputs, outputs, "window_cosim.vvp", "windowlogic")
     saved = " ".join(f"v(count{bit})" for bit in range(12))
     return f"""\
 Powtick counting window on the whole macro
@@ -43,19 +45,7 @@ VHIGH high 0 {vdd}
 VLOW low 0 0
 
 * LOGIC
-atodigital [rst_n ref divclk measure {levels}]
-+ [d_rst_n d_ref d_divclk d_measure d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
-+ todigital
-.model todigital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-alogic [d_rst_n d_ref d_divclk d_measure d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
-+ [d_busy d_done {bits}]
-+ windowlogic
-.model windowlogic d_cosim simulation="ivlng" sim_args=["window_cosim.vvp"] delay=10p
-atoanalog [d_busy d_done {bits}] [busy_out done {analog}] toanalog
-.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
-* The logic's gate-enable driver
-RGATE busy_out gate {macro.DRIVER_OHMS:g}
-
+{logic}
 .control
 save v(done) {saved} v(divclk)
 tran 50p {T_STOP} 0 50p

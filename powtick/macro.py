@@ -50,3 +50,33 @@ def fixed_code(coarse, fine, vdd):
     for bit in range(4):
         lines.append(f"VF{bit} f{bit} 0 {vdd if fine >> bit & 1 else 0}")
     return "\n".join(lines)
+
+
+
+def logic_lines(vdd, inputs, outputs, image, name):
+    """The logic in d_cosim between bridges, and its gate-enable driver on net gate.
+
+    inputs are (analog net, digital net) pairs in the order of the logic's
+    stimulus vector, and outputs (digital net, analog net) pairs in the order of
+    its response vector, whose first analog net must be busy_out.
+    """
+    if not outputs or outputs[0][1] != "busy_out":
+        raise ValueError("the first output must be busy_out, which drives the clock gate")
+    analog_in = " ".join(net for net, _ in inputs)
+    digital_in = " ".join(net for _, net in inputs)
+    digital_out = " ".join(net for net, _ in outputs)
+    analog_out = " ".join(net for _, net in outputs)
+    return f"""\
+atodigital [{analog_in}]
++ [{digital_in}]
++ todigital
+.model todigital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+alogic [{digital_in}]
++ [{digital_out}]
++ {name}
+.model {name} d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p
+atoanalog [{digital_out}] [{analog_out}] toanalog
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
+* The logic's gate-enable driver
+RGATE busy_out gate {DRIVER_OHMS:g}
+"""

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from powtick import icarus, production
+from powtick import icarus, macro, production
 from powtick.spice import SpiceError
 from tools import trim_record
 
@@ -152,3 +152,11 @@ def test_wrapper_reports_each_window_and_done(tmp_path):
     assert all(count in (105, 106) for _, _, count in windows)
     assert finished is not None
     assert production.chosen_window(windows, finished, 102)[1] == finished[1]
+
+
+def test_logic_lines_need_busy_first_for_the_clock_gate():
+    lines = macro.logic_lines(1.8, [("ref", "d_ref")], [("d_busy", "busy_out"), ("d_done", "done")], "x.vvp", "logic")
+    assert "RGATE busy_out gate 1000" in lines
+    assert "atoanalog [d_busy d_done] [busy_out done] toanalog" in lines
+    with pytest.raises(ValueError, match="busy_out"):
+        macro.logic_lines(1.8, [("ref", "d_ref")], [("d_done", "done"), ("d_busy", "busy_out")], "x.vvp", "logic")
