@@ -44,7 +44,8 @@ XLOAD clk vdd 0 clk_load
 
 .control
 let settle = 20n
-let span = 40n
+* Five rising edges at 100 MHz from any phase; a fast ring stops reading at its fifth
+let span = 60n
 let freq = vector(512)*0
 let tried = vector(512)*0
 let tstart = vector(512)*0 - 1

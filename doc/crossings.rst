@@ -38,27 +38,29 @@ each point and each bench, the converter last. For every bench it writes
 file under ``cells/`` taken just before that command, the figures that the
 bench printed, the verdict of each row and the exit status. A missed row exits
 with 1 and stays on the record, so the target fails while any row is missed.
-It took about 1 h 40 min of wall time with two ngspice processes.
 
-The converter and the ring core were being changed while the crossings ran, so
-the runs saw these versions of the cells:
+The records now hold the run of commit cb5a99c, made after the latch and share
+change (out_units 19, flat_units 2, 63 and 74 fixed units). It took 45 minutes
+of wall time with two ngspice processes, beside other work. The range bench was
+run again on its own afterwards (``sh runs/crossings/run.sh range``), with its
+reading span raised from 40 to 60 ns. Every run saw the same cells:
 
-============================ ======================================== ====================================================
-File                         git hash-object                          Runs
-============================ ======================================== ====================================================
-cells/powtick.spice          ca43f101d16fa866667eca9bf9d55c26c29bcf62 every run
-cells/powtick_bias.spice     5047a093ffbe19abba38a7d5a5ff8b8990af3933 every run
-cells/powtick_stage.spice    6f63580e3266e3eb51e21e4dd463f9839d2daa01 every run
-cells/powtick_steer.spice    973b7ad264f3b636a484dee6a88986d16bef4e81 every run
-cells/powtick_core.spice     659b8eab01d859fcca3d44c908bd59222684346e bias, loopgain, lockup, range, trim, startup
-cells/powtick_capbank.spice  4157573728cd52e7ddd8c8cd9a1f388f4e2c5208 bias, loopgain, lockup, range, trim, startup
-cells/powtick_cml2cmos.spice 37a5fbdc8fa27032a2d3156469a4e3b9ac2a5029 bias, loopgain, lockup, range at the three crossings
-cells/powtick_cml2cmos.spice 8c3aaf707a66c0992eacb31939cb0daf76ff36e2 range at ss 125 C and ff -40 C, trim, startup
-cells/powtick_cml2cmos.spice 1e01839b14694e644dada87ae777b6bca2aa842d cml2cmos
-============================ ======================================== ====================================================
+============================ ========================================
+File                         git hash-object
+============================ ========================================
+cells/powtick.spice          ca43f101d16fa866667eca9bf9d55c26c29bcf62
+cells/powtick_bias.spice     0d2293fcad1900eec030d02536f2adab426adf5b
+cells/powtick_stage.spice    6f63580e3266e3eb51e21e4dd463f9839d2daa01
+cells/powtick_steer.spice    c442cc2a739a866c652592cb4927cb11c4c39a3a
+cells/powtick_core.spice     3d21d866e25a025bb012dc5b95ab55b4319f0dd3
+cells/powtick_capbank.spice  0c300a424d108fe8fef8dd9943b6b5e27fea627e
+cells/powtick_cml2cmos.spice 1e01839b14694e644dada87ae777b6bca2aa842d
+============================ ========================================
 
-The converter bench does not use the core or the bank, which had changed to
-3d21d866 and 0c300a42 during its runs. Every run simulated the schematic.
+The range, trim and startup benches ran the drawn core extracted and folded
+(drawing of commit 4daf443), with the bias, converter and kit cells as
+schematic, as in CI. The bias, loop-gain, lock-up and converter benches ran
+their blocks from the schematic.
 
 Bias
 ----
@@ -71,19 +73,19 @@ reported.
 Point      Temperature Start-up (us) Loop gain   Unit current (uA) Result
 ========== =========== ============= =========== ================= ======
 Limit                  at most 2     at most 0.8
-ff_hot_low -40 C       0.374         0.353       1.13              met
-ff_hot_low 125 C       0.402         0.340       1.71              met
-ff_rc_high -40 C       0.477         0.353       0.77              met
-ff_rc_high 125 C       0.434         0.340       1.25              met
-ss_rc_low  -40 C       0.370         0.355       1.18              met
-ss_rc_low  125 C       0.453         0.342       1.71              met
-ss         125 C       0.457         0.341       1.26              met
-ff         -40 C       0.326         0.354       1.14              met
+ff_hot_low -40 C       0.276         0.353       1.14              met
+ff_hot_low 125 C       0.379         0.340       1.66              met
+ff_rc_high -40 C       0.455         0.353       0.81              met
+ff_rc_high 125 C       0.415         0.340       1.24              met
+ss_rc_low  -40 C       0.368         0.355       1.18              met
+ss_rc_low  125 C       0.419         0.342       1.66              met
+ss         125 C       0.434         0.341       1.25              met
+ff         -40 C       0.318         0.354       1.14              met
 ========== =========== ============= =========== ================= ======
 
 The bias starts and stays stable at every point. The unit current spans
-0.77 uA (ff_rc_high at -40 C) to 1.71 uA (the low-resistor crossings at
-125 C), 2.2:1.
+0.81 uA (ff_rc_high at -40 C) to 1.66 uA (the low-resistor crossings at
+125 C), 2.0:1.
 
 Stage and steering
 ------------------
@@ -96,11 +98,11 @@ turned 180 degrees with the latch removed.
 Point      Temperature gm_L R_L, code 0 Code 16 Code 31 Gain, no latch Result
 ========== =========== ================ ======= ======= ============== ======
 Limit                  at least 1.3                     at most 1
-ff_hot_low 125 C       1.416            1.764   2.082   0.089          met
-ff_rc_high 125 C       1.425            1.782   2.110   0.066          met
-ss_rc_low  -40 C       1.358            1.678   1.972   0.085          met
-ss         125 C       1.413            1.753   2.072   0.063          met
-ff         -40 C       1.362            1.689   1.988   0.089          met
+ff_hot_low 125 C       1.425            1.764   2.074   0.097          met
+ff_rc_high 125 C       1.460            1.814   2.139   0.077          met
+ss_rc_low  -40 C       1.399            1.718   2.011   0.095          met
+ss         125 C       1.445            1.782   2.098   0.072          met
+ff         -40 C       1.406            1.733   2.032   0.099          met
 ========== =========== ================ ======= ======= ============== ======
 
 Lock-up bench. Its ladder moves 6, 10, 14 and 20 of the 168 unit sources from
@@ -113,62 +115,50 @@ code 31 is reported.
 Point      Temperature Lock-up margin Swing, code 31 (mV) Result
 ========== =========== ============== =================== ======
 Limit                  at least 0.03
-ff_hot_low -40 C       0.119          194                 met
-ff_hot_low 125 C       0.119          316                 met
-ff_rc_high -40 C       0.119          174                 met
-ff_rc_high 125 C       0.119          312                 met
-ss_rc_low  -40 C       0.119          193                 met
-ss_rc_low  125 C       0.119          317                 met
-ss         125 C       0.119          310                 met
-ff         -40 C       0.119          197                 met
+ff_hot_low -40 C       0.119          200                 met
+ff_hot_low 125 C       0.119          313                 met
+ff_rc_high -40 C       0.119          190                 met
+ff_rc_high 125 C       0.119          317                 met
+ss_rc_low  -40 C       0.119          198                 met
+ss_rc_low  125 C       0.119          313                 met
+ss         125 C       0.119          314                 met
+ff         -40 C       0.119          203                 met
 ========== =========== ============== =================== ======
 
 Note that the converter bench drives its input with 340 mV at 27 C scaled by
-absolute temperature, about 264 mV at -40 C, while the ring swings 174 to
-197 mV at code 31 there.
+absolute temperature, about 264 mV at -40 C, while the ring swings 190 to
+203 mV at code 31 there.
 
 Frequency range
 ---------------
 
 Range bench on the whole macro: the frequency at code 0,0 and at code 31,15,
-each counted over four periods in a 40 ns window after 20 ns of settling. The
-row coarse_range holds at 27 C. The other temperatures are reported against the
-same limit.
+each counted over four periods after 20 ns of settling. The row coarse_range
+holds at 27 C. The other temperatures are reported against the same limit.
 
-========== =========== ============== ================ ============ ==============
+========== =========== ============== ================ ============ ======
 Point      Temperature Code 0,0 (MHz) Code 31,15 (MHz) Coarse range Result
-========== =========== ============== ================ ============ ==============
+========== =========== ============== ================ ============ ======
 Limit                                                  at least 1.9
-ff_hot_low 27 C        446.18         198.69           2.246        met
-ff_rc_high 27 C        270.31         113.82           2.375        met
-ss_rc_low  27 C        455.02         211.01           2.156        met
-ff_hot_low 125 C       427.09         190.74           2.239        met
-ff_rc_high 125 C       262.62         0 (see below)    0            missed (bench)
-ss_rc_low  -40 C       455.49         220.21           2.068        met
-ss         125 C       264.35         0 (see below)    0            missed (bench)
-ff         -40 C       442.79         202.33           2.189        met
-========== =========== ============== ================ ============ ==============
+ff_hot_low 27 C        415.01         202.32           2.051        met
+ff_rc_high 27 C        271.37         120.50           2.252        met
+ss_rc_low  27 C        421.07         218.51           1.927        met
+ff_hot_low 125 C       396.77         193.94           2.046        met
+ff_rc_high 125 C       262.94         115.47           2.277        met
+ss_rc_low  -40 C       422.66         227.61           1.857        missed
+ss         125 C       263.44         121.86           2.162        met
+ff         -40 C       415.42         203.63           2.040        met
+========== =========== ============== ================ ============ ======
 
-Both misses come from the bench's window, not from the ring. The fifth rising
-edge must fall inside the 40 ns window, so the bench reads 0 Hz somewhere
-between 100 and 125 MHz, depending on where the first edge falls. We reran
-both points once with the same deck and netlist and a 120 ns window, stepping
-from code 0,0 to 31,15, then to 31,0 and back to 31,15. The ring ran at every
-step:
+Each reading now goes on until the fifth rising edge is in, for at most 60 ns,
+so the slow ends at 125 C (115 to 122 MHz) are counted from any phase. The
+first run's fixed 40 ns window read 0 there. The miss at ss_rc_low and -40 C is
+at a temperature that the row does not hold. The trim is made at 27 C, where
+the same point has 1.927.
 
-========== =========== ================ =============== ============
-Point      Temperature Code 31,15 (MHz) Code 31,0 (MHz) Coarse range
-========== =========== ================ =============== ============
-ff_rc_high 125 C       108.17, 108.16   121.64          2.43
-ss         125 C       112.96, 112.98   126.88          2.34
-========== =========== ================ =============== ============
-
-These two reruns are not part of ``make crossings``, and their figures are not
-in its record.
-
-At the fast end, ff_rc_high reaches only 270.3 MHz at code 0,0 at 27 C and
-262.6 MHz at 125 C, and ss reaches 264.4 MHz at 125 C. That is 5.6%, 2.6% and
-3.3% above 256 MHz before mismatch.
+At the fast end, ff_rc_high reaches only 271.4 MHz at code 0,0 at 27 C and
+262.9 MHz at 125 C, and ss reaches 263.4 MHz at 125 C. That is 6.0%, 2.7% and
+2.9% above 256 MHz before mismatch.
 
 Capacitor bank and search
 -------------------------
@@ -181,18 +171,16 @@ hold with five mismatch samples, which were not run here.
 Point      Temperature Kept code MHz    Error (%)   Fine step (%) Duty (%) Result
 ========== =========== ========= ====== =========== ============= ======== ======
 Limit                                   at most 0.5 0.4 to 0.8    47 to 53
-ff_hot_low 125 C       23,1      256.20 0.087       0.551         50.30    met
-ff_rc_high 125 C       1,0       256.87 0.275       0.709         50.15    met
-ss_rc_low  -40 C       28,2      256.17 0.078       0.568         49.53    met
-ss         125 C       1,2       255.23 0.302       0.690         50.39    met
-ff         -40 C       25,2      255.18 0.239       0.561         50.09    met
+ff_hot_low 125 C       22,3      255.51 0.190       0.469         50.27    met
+ff_rc_high 125 C       1,1       255.92 0.032       0.658         50.38    met
+ss_rc_low  -40 C       28,1      256.94 0.365       0.499         49.64    met
+ss         125 C       1,1       256.60 0.234       0.630         50.38    met
+ff         -40 C       25,0      255.75 0.096       0.489         50.13    met
 ========== =========== ========= ====== =========== ============= ======== ======
 
-The frequency column is the kept code's last window, counted again for the
-duty. The error is taken from the search's own window of that code, so the two
-can differ by the window's repeatability (0.06% at ff_rc_high, 0.08% at ff at
--40 C). At ff_rc_high and at ss 125 C the search ends at coarse 1, next to the
-fast end of the range.
+The frequency column is the kept code's search window and the error is taken
+from it. At ff_rc_high and at ss 125 C the search ends at coarse 1, next to
+the fast end of the range, and at ss_rc_low at coarse 28, near the slow end.
 
 Start-up
 --------
@@ -205,14 +193,14 @@ from EN.
 Point      Temperature Start-up (us) Hold release (ns) Result
 ========== =========== ============= ================= ======
 Limit                  at most 2
-ff_hot_low -40 C       0.461         440               met
-ff_hot_low 125 C       0.379         354               met
-ff_rc_high -40 C       0.661         628               met
-ff_rc_high 125 C       0.562         518               met
-ss_rc_low  -40 C       0.470         452               met
-ss_rc_low  125 C       0.411         388               met
-ss         125 C       0.562         521               met
-ff         -40 C       0.421         406               met
+ff_hot_low -40 C       0.445         430               met
+ff_hot_low 125 C       0.363         343               met
+ff_rc_high -40 C       0.626         602               met
+ff_rc_high 125 C       0.531         498               met
+ss_rc_low  -40 C       0.457         442               met
+ss_rc_low  125 C       0.396         375               met
+ss         125 C       0.531         500               met
+ff         -40 C       0.420         401               met
 ========== =========== ============= ================= ======
 
 The ring's first edge follows the hold's release within 17 ns at every point.
@@ -220,38 +208,28 @@ The ring's first edge follows the hold's release within 17 ns at every point.
 Converter
 ---------
 
-The converter bench could not run through the sign-off configuration. Its
-entry there still runs the clock post-script, while the present deck measures
-duty and frequency itself and no longer prints the interval that the
-post-script reads. Every converter run of ``make crossings`` therefore ends
-with "expected one 'clock_from = number' line, found 0", and that failure is
-what its record holds.
-
-We ran the same deck at the same points once more with a copy of the
-configuration in which the converter bench has no post-script. That record is
-``runs/crossings/cml2cmos.no_post.txt``, and its commands name the copy, which
-is not in the repository. The converter file was
-1e01839b14694e644dada87ae777b6bca2aa842d and the deck
-7a37348c1c0925e5cf1b5dc25a70c4ff8e9dbe73.
+Converter bench, the converter alone with its clock load, driven by a
+differential 256 MHz source.
 
 ========== =========== ================== ============ =========== ============ =========== ======
 Point      Temperature Drain to tail (mV) Duty (%)     Offset (mV) Current (uA) EN low (uA) Result
 ========== =========== ================== ============ =========== ============ =========== ======
 Limit                  at least 100       48.5 to 51.5             at most 130  at most 0.1
-ff_hot_low 125 C       182                50.41        0.020       137.0        1.72        met
-ff_rc_high 125 C       229                50.32        0.020       203.1        3.45        met
-ss_rc_low  -40 C       484                49.71        0.012       91.4         0.0015      met
-ss         125 C       204                50.40        0.020       113.0        0.067       met
-ff         -40 C       526                50.05        0.012       157.8        0.0032      met
+ff_hot_low 125 C       194                50.41        0.020       136.7        1.72        met
+ff_rc_high 125 C       232                50.32        0.020       203.4        3.45        met
+ss_rc_low  -40 C       484                49.71        0.012       91.3         0.0014      met
+ss         125 C       209                50.40        0.020       112.8        0.066       met
+ff         -40 C       525                50.05        0.012       157.8        0.0030      met
 ========== =========== ================== ============ =========== ============ =========== ======
 
 The result judges the headroom row, the only converter row that holds at every
 corner, and it is met at every point. The duty and offset rows hold with
 mismatch, so these nominal figures only show that the chain is balanced. The
-current rows hold at tt alone, and their figures here are reported rather than
-judged. The current exceeds the tt limit of 130 uA at ff_hot_low (137.0 uA),
-ff_rc_high (203.1 uA) and ff at -40 C (157.8 uA), and the current with EN low
-exceeds 0.1 uA at both ff crossings at 125 C (1.72 and 3.45 uA).
+current rows hold at tt alone, and their figures here are reported against
+their limits, which the record counts as misses (exit 1). The current exceeds
+the tt limit of 130 uA at ff_hot_low (136.7 uA), ff_rc_high (203.4 uA) and ff
+at -40 C (157.8 uA), and the current with EN low exceeds 0.1 uA at both ff
+crossings at 125 C (1.72 and 3.45 uA).
 
 What was not run
 ----------------
@@ -262,8 +240,5 @@ What was not run
 - The drift, window, model, macro, sweep and core_trim benches. They are not a
   block's shortest bench, so coarse_step, trim27_error, drift, window, model and
   idd have no figures at the crossings.
-- The extracted core. Every run simulated the schematic.
 - The ss corner itself (slow and cold), which CI runs. The points ss at 125 C
   and ff at -40 C of bias, lockup and startup repeat points that CI also runs.
-- The converter through the sign-off configuration, which fails as described
-  above.

@@ -91,6 +91,10 @@ What these numbers say about the plan:
 | `make test` | Draws and extracts the core, runs `signoff run` whole on `signoff/powtick.toml` and, beside it, on `signoff/powtick_core.toml` and the project's tests (`pytest`); it fails when any of the three fails. This is the test command that CI runs. |
 | `make sweep CORNER=tt` | Coarse sweep at FINE 0 and 15 at one corner. |
 | `make layout` | Draws, extracts and folds the core, then runs its own sign-off configuration. |
+| `make trim FREF=10e6` | Production trim: the search logic in d_cosim trims the whole macro on transistors at one corner (CORNER, tt by default) with 160-cycle windows (WIN_CYCLES), then prints the codes to fuse and the frequency that they give. Each run, failed or stopped runs too, leaves its record in runs/trim. Hours of CPU (see Production trim). |
+| `make params`, `make population` | The model's parameter table from the model bench at tt, ss and ff, and the population of 2000 parts (see Error model). |
+| `make fine-sweep` | Every fine code at coarse 6, 14 and 25 at tt, ss and ff, recorded in runs/fine/fine_sweep.txt. |
+| `make crossings` | The blocks' shortest benches at the crossings of process, supply, temperature and passives, recorded in runs/crossings (doc/crossings.rst). |
 
 The project needs these tools, which the machine image provides:
 
