@@ -12,9 +12,11 @@ floating plates drift). The fine_step row is a mean over the range (0.42 to
 Cause. The drawn bank's bottom plates couple to each other. Magic puts 3.4 fF
 between B2 and B3 of one bank, 1.9 fF between B1 and B3, 1.1 fF between B1 and
 B2 and 0.9 fF between B0 and B2, against about 1 fF a unit from each plate to
-ground and 2.4 fF for the unit itself. Most of it comes from the line of a
-column's outer rows, which runs on second metal under the middle row's plate
-of another bit. With a bit off, its plate floats on those couplings, and every
+ground and 2.4 fF for the unit itself. Where in the drawing these couplings
+arise was not traced. The candidates are the four bit buses under the switches,
+0.2 um apart on second metal, and the line of a column's outer rows, which
+passes under the middle row's plate of another bit. With a bit off, its plate
+floats on those couplings, and every
 other bit that is switched on grounds part of them. The off units therefore
 keep more of their capacitance on the node as the code rises, and each further
 step adds less. Two development runs at tt (not kept) separate the bank from
@@ -27,10 +29,10 @@ the ring:
   added to each of the four ring nodes in 16 steps, gives f(0)/f - 1 of 0.540
   to 0.565% for each 2.2 fF. The ring itself is linear in its node capacitance.
 
-Fix, not made yet. Route each bottom plate's line clear of the other bits'
-plates (the top outer row upwards and the bottom outer row downwards, each to
-its own bus), and keep VSS between the bits' buses, so that a plate couples to
-ground rather than to another plate. An off plate then keeps a fixed share of
+Fix, not made yet. Find the couplings in the extracted netlist by drawing
+trial banks, then route each bottom plate clear of the other bits' plates and
+lines and keep VSS between the bits' buses, so that a plate couples to ground
+rather than to another plate. An off plate then keeps a fixed share of
 its unit whatever the code, and the steps fall only as 1/C, about 10% over the
 range. Until then the finding stays on the pending list (fine_step_nonuniform).
 The model follows the measured bend with its fine_bend parameter, so the model
