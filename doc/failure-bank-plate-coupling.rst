@@ -13,9 +13,12 @@ Cause. The drawn bank's bottom plates couple to each other. Magic puts 3.4 fF
 between B2 and B3 of one bank, 1.9 fF between B1 and B3, 1.1 fF between B1 and
 B2 and 0.9 fF between B0 and B2, against about 1 fF a unit from each plate to
 ground and 2.4 fF for the unit itself. Where in the drawing these couplings
-arise was not traced. The candidates are the four bit buses under the switches,
-0.2 um apart on second metal, and the line of a column's outer rows, which
-passes under the middle row's plate of another bit. With a bit off, its plate
+arise was not traced in full. A trial drawing with the four bit buses under
+the switches three times as far apart (development extraction, not kept)
+lowered B2 to B3 only from 3.4 to 2.9 fF and left B1 to B3 at 1.9 fF. The
+pairs scale with the number of plates of the two bits that sit one above the
+other in a column, where each column's second-metal lines pass under the
+plates of the rows above their own. With a bit off, its plate
 floats on those couplings, and every
 other bit that is switched on grounds part of them. The off units therefore
 keep more of their capacitance on the node as the code rises, and each further
