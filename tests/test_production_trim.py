@@ -160,3 +160,9 @@ def test_logic_lines_need_busy_first_for_the_clock_gate():
     assert "atoanalog [d_busy d_done] [busy_out done] toanalog" in lines
     with pytest.raises(ValueError, match="busy_out"):
         macro.logic_lines(1.8, [("ref", "d_ref")], [("d_done", "done"), ("d_busy", "busy_out")], "x.vvp", "logic")
+
+
+def test_changed_files_keep_the_first_letter_of_each_path():
+    porcelain = " M runs/crossings/bias.txt\n?? doc/new.rst\nM  cells/powtick.spice\n?? runs/trim/tt_x.txt\n"
+    assert trim_record.changed_files(porcelain) == ["runs/crossings/bias.txt", "doc/new.rst", "cells/powtick.spice"]
+    assert trim_record.changed_files("") == []

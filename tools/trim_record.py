@@ -31,14 +31,18 @@ def git(*args):
     result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout.strip()
+    return result.stdout
+
+
+def changed_files(porcelain):
+    """Paths from git status --porcelain, without the records. Each line is XY, a space and the path."""
+    paths = [line[3:] for line in porcelain.splitlines() if line.strip()]
+    return [path for path in paths if not path.startswith("runs/trim/")]
 
 
 def source_state():
     """The commit, and the files that differ from it outside the records."""
-    changed = [line[3:] for line in git("status", "--porcelain").splitlines()
-               if not line[3:].startswith("runs/trim/")]
-    return git("rev-parse", "HEAD"), changed
+    return git("rev-parse", "HEAD").strip(), changed_files(git("status", "--porcelain"))
 
 
 def now():
