@@ -171,6 +171,8 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 | model | benches/model.py, equations in powtick/model.py | model, jitter (an estimate from .noise) |
 | logic | benches/logic.py, benches/logic_tb.sv, benches/logic_reset_tb.sv | trim_search, logic_bench, logic_reset |
 | flow | benches/flow.py, flow/ | flow_setup, flow_hold, flow_route |
+| production_trim, outside CI (`make trim`) | benches/production_trim.py, benches/trim_cosim.sv, runs/trim/trim.toml | none, recorded in runs/trim |
+| fine_sweep, outside CI (`make fine-sweep`) | benches/fine_sweep.sp, runs/fine/fine.toml | none, recorded in runs/fine |
 
 Codes are changed with `alter` while one transient is stopped and resumed, so the ring keeps running
 between trials. The trim, drift, range, sweep, macro and window benches start the ring from a held
@@ -188,6 +190,13 @@ and the window's code 16,8. When ngspice rejects an analog step
 after Icarus has already advanced, the shim prints "Error: time reversal (...) in Icarus Shim VPI!"
 and the run goes on with the logic at most that step (a few ps) ahead. The bench counts these lines
 and prints them as `shim_time_reversals`; any other error line still voids the run.
+
+ngspice lowers its truncation-error tolerance trtol from 7 to 1 when a circuit holds XSPICE devices,
+which the bridges and d_cosim are. The window and production trim decks set `xtrtol=7`, the value
+that every other bench runs with, in powtick/macro.py. In development runs at tt (not kept) the
+window took 329 s against 600 s and counted the same 94, with its divided clock 0.011% apart. Every
+bench keeps a 50 ps step limit: a 600 ns run of the macro with the schematic core moved by 0.013%
+at half that step and by -0.21% at four times it.
 
 The logic bench runs powtick_trim in Icarus. Its testbench stands in for the analog side: for the
 code that the logic presents, it drives the divided clock at f(code)/4 from a table of 512
@@ -216,35 +225,36 @@ minutes when it started from EN low).
 
 `.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
 the drawn core is drawn, extracted and folded, then `signoff run` on both configurations and the
-project's tests run side by side. The table gives the wall time of each run in `.ci/run` of commit
-4daf443 (a clean clone, with nothing else running on the machine), where signoff ran at most eight
-single-threaded runs at once on 8 cores, so each is close to that run's CPU time.
+project's tests run side by side. The table gives the wall time of each run in two `.ci/run`s on a
+clean clone, where signoff ran at most eight single-threaded runs at once on 8 cores, so each is
+close to that run's CPU time. In CI 4daf443 nothing else ran on the machine. CI dc6866b, the first
+with `xtrtol=7` in the window bench, ran beside one production trim (one more single-threaded
+process).
 
-| Bench | Runs | Minutes per run | Minutes in all |
-|---|---|---|---|
-| window | 3 | 10.6 to 15.3 | 39 |
-| trim | 15 (3 corners, 5 samples) | 1.9 to 3.1 | 39 |
-| startup | 6 (3 corners, 2 temperatures) | 4.2 to 5.4 | 29 |
-| model | 3 | 5.0 to 6.0 | 17 |
-| cml2cmos | 18 | 0.7 to 1.1 | 16 |
-| drift | 3 | 4.9 to 5.5 | 15 |
-| sweep (FINE 0) | 3 | 3.2 to 3.8 | 10.5 |
-| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.2 to 0.4 | 8 |
-| flow (up to 4 cores) | 1 | 5.9 | 6 |
-| bias, range, macro, loopgain, logic | 14 | under 0.8 | 7 |
+| Bench | Runs | Minutes per run, CI 4daf443 | Minutes per run, CI dc6866b | Minutes in all, CI dc6866b |
+|---|---|---|---|---|
+| window | 3 | 10.6 to 15.3 | 13.3 to 14.6 | 42 |
+| trim | 15 (3 corners, 5 samples) | 1.9 to 3.1 | 2.9 to 4.2 | 53 |
+| startup | 6 (3 corners, 2 temperatures) | 4.2 to 5.4 | 7.7 to 9.2 | 52 |
+| model | 3 | 5.0 to 6.0 | 8.0 to 9.3 | 26 |
+| drift | 3 | 4.9 to 5.5 | 8.9 to 9.4 | 27 |
+| cml2cmos | 18 | 0.7 to 1.1 | 0.8 to 1.3 | 20 |
+| sweep (FINE 0) | 3 | 3.2 to 3.8 | 5.0 to 5.7 | 16 |
+| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.2 to 0.4 | 0.4 to 0.5 | 13 |
+| flow (up to 4 cores) | 1 | 5.9 | 8.2 | 8 |
+| bias, range, macro, loopgain, logic | 14 | under 0.8 | under 1.5 | 11 |
 
-That is about 190 CPU-minutes for the rows, and the planted faults take about 20 more. The run took
-34 minutes: 26 for the rows and 8 for the faults, so it misses the 30-minute aim by about 4
-minutes. The `.ci/run` of the next commit, d7b3298, with the same benches, took 39 minutes (29 and
-10). The window bench sets the rows' wall time. It is the longest single run, and signoff starts
-the benches in the order of the locked rows, so it starts only after the runs of the trim, drift,
-startup, bias and macro rows, about 10.5 minutes in. The planted fault steer_bits_swapped, which
-redraws and extracts the core and reruns the model bench at the three corners, sets the time after
-the rows.
-
-The earlier `.ci/run` of commit 61c5b37, before the model, logic and flow benches and before the
-window, drift and start-up cuts, took 34 minutes for the macro's rows alone (214 CPU-minutes; window
-17 to 20 minutes a run, starting 14 minutes in).
+CI 4daf443 took 34 minutes: 26 for the rows and 8 for the faults, about 190 CPU-minutes for the
+rows and 20 for the planted faults. CI dc6866b took 46 minutes: 34 for the rows and 12 for the
+faults. Its benches that simulate the same as in 4daf443 (trim, drift, startup, model, sweep) ran
+1.4 to 1.8 times as long, so the machine gave each run less in that run, beyond the one extra
+process. The window bench ran 0.95 to 1.25 times as long, which is the share that `xtrtol=7` took
+off it. Neither run is at or under the 30-minute aim. The benches that set the wall
+time are the window bench, which signoff starts only after the trim, drift, startup, bias and macro
+rows because it starts benches in the order of the locked rows, and then the planted fault
+steer_bits_swapped, which redraws and extracts the core and reruns the model bench at the three
+corners. The `.ci/run` of commit d7b3298 took 39 minutes and that of 872ec4c 38 minutes, with the
+benches of 4daf443.
 
 ## Error model
 
@@ -264,15 +274,65 @@ the search with window quantization and prints the post-trim yield. In CI 4daf44
 run the population of 2000 parts took 2.8 s of CPU, with every part within 0.5% after trim (worst
 0.45%) and within 8% of drift (worst 4.09%).
 
-## Not built yet
+## Production trim
 
-`make trim`, the production trim of the whole macro on transistors with the search logic in d_cosim
-against a 10 MHz reference, is not built. A search of 9 or 10 windows of 16 us is about 160 us of
-the whole macro, over 10 hours of CPU at the trim bench's rate, so it needs its own shorter plan.
+`make trim FREF=10e6` runs the production trim on transistors at one corner (CORNER, tt by default).
+The whole macro runs with the extracted core, and powtick_trim runs in d_cosim with Icarus
+(benches/trim_cosim.sv around the RTL). REF comes from a 10 MHz tester driver with 1 ns edges behind
+50 Ohm, and START is one REF cycle at 550 ns, after the reset has passed both synchronisers. From
+there the logic drives the code pins through 1 kOhm, opens the clock gate with BUSY and counts
+windows of WIN_CYCLES REF cycles (160 by default, against a TARGET of 1024). When DONE rises, the
+deck reads CLK over 64 periods from 100 ns later, at the code that the logic then presents. The bench
+(benches/production_trim.py) prints every window's code and count, the codes to fuse, the frequency
+that the kept window's count stands for and the one read at CLK, and fails when DONE names a code
+that no window counted or one whose count is not the nearest to TARGET. tools/trim_record.py writes
+the record into runs/trim with the command, the commit, the CPU time and the logic's lines, and
+records failed and stopped runs too. FREF from 1 to 20 MHz and WIN_CYCLES from 1 to 255 are
+accepted when TARGET = 64e6 x WIN_CYCLES / FREF is whole within 0.1%, and anything else stops with
+the reason before any simulation. As in the window bench, the ring starts from a held imbalance with
+EN high rather than through the start-up hold.
+
+The run costs about 0.24 s of CPU for each ns of the macro. A search of 10 windows of 160 cycles
+(about 17.2 us each with the settling and the synchronisers) is about 173 us, so about 11 hours of
+CPU, which is longer than a working session on this machine. Two runs at the default settings were
+stopped:
+
+- runs/trim/tt_fref10MHz_win160_20261221T113253Z.txt: ended after 15 minutes, before its first
+  window, to flush the logic's lines as they are printed (a stopped run had lost them).
+- runs/trim/tt_fref10MHz_win160_20261221T114811Z.txt: ended after its first window (5427 s of CPU),
+  when the CI run of the last commit had to start. That window counted 992 at code 256 (coarse 16,
+  FINE 0) at 17.7 us, 248.0 MHz, against 990.6 (247.66 MHz) from the model's tt part.
+
+Both were ended by stopping their ngspice process, so the records say "failed" with "ngspice exited
+-15".
+
+One whole run used 40-cycle windows (`make trim FREF=10e6 WIN_CYCLES=40`, TARGET 256,
+runs/trim/tt_fref10MHz_win40_20261221T113122Z.txt, commit cb5a99c). It took 12659 s of CPU for
+53.4 us of the macro. The logic counted 10 windows, at codes 256, 128, 192, 224, 240, 232, 228, 226,
+225 and 223, and DONE rose at 53.0 us with code 224 (coarse 14, FINE 0), which counted 257. Code
+225 counted 255, as far from TARGET, and the search keeps the first of two equal errors. CLK then
+ran at 257.69 MHz, 0.66% above 256 MHz. With 40 cycles one count is 0.39% of the frequency, so this
+window cannot resolve the 0.5% row. The 160-cycle default is there for that reason: there a count is
+0.1%, and the model's tt part puts codes 224 and 225 at 1031 and 1023 counts, against 1024.
+
+
+## Open findings
+
 Every row, cell and planted fault of the specification is built. The pending list
-(`signoff/pending`) holds three findings from the model's fits that are not mended yet: the bit 4
-switches' size, the fine step's fall over the fine range, and the bank's spread at ff. The planted circuit faults are the latch wired as diodes
-(tests/faults/stage_latch_diodes.patch, caught by latch_start) and coarse bits 3 and 4 swapped in
-weight in the schematic and the drawing (tests/faults/steer_bits_swapped.patch, caught by the model
-row); the planted layout fault fails the core's LVS, and the planted logic fault
-(tests/faults/logic_search_comparison.patch) fails logic_bench.
+(`signoff/pending`) holds three findings that are not mended yet:
+
+- steer_bit4_switch: bit 4's switches are as small as bit 0's, so the 15 to 16 step is short and a
+  bit 4 toggle disturbs the ring for about 15 ns.
+- fine_step_nonuniform: single fine steps fall from about 0.75% at FINE 0 to about 0.4% at FINE 15
+  on the extracted core (`make fine-sweep`, runs/fine/fine_sweep.txt), while the schematic's have no
+  trend. The drawn bank's bottom plates couple to each other, so an off unit keeps more of its
+  capacitance as other bits are switched on (doc/failure-bank-plate-coupling.rst). The fine_step row
+  is a mean over the range and is met.
+- bank_spread_ff: the off units' floating bottom plates spread the bank's steps by about 5% at ff
+  and 125 C.
+
+The planted circuit faults are the latch wired as diodes (tests/faults/stage_latch_diodes.patch,
+caught by latch_start) and coarse bits 3 and 4 swapped in weight in the schematic and the drawing
+(tests/faults/steer_bits_swapped.patch, caught by the model row). The planted layout fault fails the
+core's LVS, and the planted logic fault (tests/faults/logic_search_comparison.patch) fails
+logic_bench.

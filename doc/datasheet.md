@@ -188,8 +188,14 @@ We use it to check a fused part.
 The error after trim in the table above comes from the trim bench. It runs the same search order on
 the transistors but measures each trial's frequency in ngspice instead of counting it. The search
 logic itself runs in the logic bench on model parts, where in CI 4daf443 it landed within 0.76 fine
-steps of the best code over every case, and the production trim on transistors (`make trim`) is not
-built yet.
+steps of the best code over every case.
+
+`make trim FREF=10e6` runs the procedure above on transistors: the search logic in d_cosim with
+Icarus on the whole macro with the extracted core, at one corner. At 160 cycles a run needs about 11
+hours of CPU, and the one started here was stopped after its first window, which counted 992 at
+code 256 against 990.6 from the model's tt part (runs/trim). A whole run with 40-cycle windows
+(TARGET 256) took 3.5 hours of CPU and ended at code 14,0 with CLK at 257.69 MHz, 0.66% high,
+because one count of a 40-cycle window is 0.39%. Use 160 cycles for the trim.
 
 ## Supply current
 
@@ -219,7 +225,8 @@ known.
   above is an estimate from .noise.
 - The population in a CI run. In a development run the population of 2000 parts (`python3 -m powtick.model population --parts 2000 --seed 7`) had
   every part within 0.5% after trim (worst 0.45%) and within 8% of drift (worst 4.09%).
-- The production trim on transistors (`make trim`) with the search logic and a 10 MHz REF.
+- A whole production trim on transistors with the default 160-cycle windows. The recorded run at
+  160 cycles was stopped after its first window.
 - The trim logic's placed area in a CI run. The area above is from a development run; CI 4daf443
   ran the flow with 1.84 ns of setup slack, 0.12 ns of hold slack and no route violation.
 - The whole macro's current at ss and ff.
