@@ -24,10 +24,6 @@ CLK_PERIODS = 64
 CLK_READ = 400e-9            # 64 periods down to 160 MHz
 
 
-def level(value, bit):
-    return "high" if value >> bit & 1 else "low"
-
-
 def trim_deck(env, f_ref, win_cycles, target):
     vdd = env["vdd"]
     period = 1 / f_ref
@@ -37,8 +33,8 @@ def trim_deck(env, f_ref, win_cycles, target):
     code_nets = "c4 c3 c2 c1 c0 f3 f2 f1 f0".split()
     drivers = "\n".join(f"R{net.upper()} {net}_logic {net} {macro.DRIVER_OHMS:g}" for net in code_nets)
     inputs = [("rst_n", "d_rst_n"), ("ref", "d_ref"), ("divclk", "d_divclk"), ("start", "d_start")]
-    inputs += [(level(win_cycles, bit), f"d_w{bit}") for bit in reversed(range(8))]
-    inputs += [(level(target, bit), f"d_t{bit}") for bit in reversed(range(12))]
+    inputs += [(macro.level(win_cycles, bit), f"d_w{bit}") for bit in reversed(range(8))]
+    inputs += [(macro.level(target, bit), f"d_t{bit}") for bit in reversed(range(12))]
     outputs = [("d_busy", "busy_out"), ("d_done", "done")]
     outputs += [(f"d_{net}", f"{net}_logic") for net in code_nets]
     logic = macro.logic_lines(vdd, inputs, outputs, IMAGE, "trimlogic")

@@ -24,7 +24,7 @@ def window_deck(env):
     vdd = env["vdd"]
     half = 0.5 / F_REF
     inputs = [("rst_n", "d_rst_n"), ("ref", "d_ref"), ("divclk", "d_divclk"), ("measure", "d_measure")]
-    inputs += [("high" if WIN_CYCLES >> bit & 1 else "low", f"d_w{bit}") for bit in reversed(range(8))]
+    inputs += [(macro.level(WIN_CYCLES, bit), f"d_w{bit}") for bit in reversed(range(8))]
     outputs = [("d_busy", "busy_out"), ("d_done", "done")]
     outputs += [(f"d_c{bit}", f"count{bit}") for bit in reversed(range(12))]
     logic = macro.logic_lines(vdd, inputs, outputs, "window_cosim.vvp", "windowlogic")

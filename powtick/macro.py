@@ -52,6 +52,10 @@ def fixed_code(coarse, fine, vdd):
     return "\n".join(lines)
 
 
+def level(value, bit):
+    """The constant net, high or low, that holds one bit of a static logic input."""
+    return "high" if value >> bit & 1 else "low"
+
 
 def logic_lines(vdd, inputs, outputs, image, name):
     """The logic in d_cosim between bridges, and its gate-enable driver on net gate.
