@@ -10,15 +10,30 @@ comma := ,
 COARSE := $(word 1,$(subst $(comma), ,$(CODE)))
 FINE := $(word 2,$(subst $(comma), ,$(CODE)))
 
-.PHONY: sim sweep test pytest signoff check-sim-args layout layout-netlist layout-gds layout-png
+# The drawn core's files, which both configurations read
+CORE_GDS := build/layout/powtick_core.gds
+CORE_NETLIST := build/extracted/powtick_core.folded.spice
+CORE_CELLS := cells/powtick_core.spice cells/powtick_stage.spice cells/powtick_steer.spice cells/powtick_capbank.spice
+
+.PHONY: sim sweep test pytest signoff check-sim-args layout layout-netlist layout-gds layout-png help
+.DELETE_ON_ERROR:
 
 # WHOLE MACRO AT ONE CODE
-sim: check-sim-args
-	signoff sim $(CONFIG) macro --corner $(CORNER) --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE)
+# signoff sim fails a row that misses its limit even away from the row's own corners,
+# so its status counts only when the summary finds a failed simulation in its output.
+SIM_BENCHES = $(shell $(PYTHON) tools/sim_summary.py --benches)
+SIM_OUT = build/sim/$(CORNER)_$(TEMP)C_code$(COARSE)_$(FINE)
+sim: check-sim-args $(CORE_GDS) $(CORE_NETLIST)
+	@mkdir -p build/sim
+	@echo "signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE) --out $(SIM_OUT)"
+	@signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE) \
+		--out $(SIM_OUT) > $(SIM_OUT).log 2>&1; status=$$?; \
+	cat $(SIM_OUT).log; \
+	$(PYTHON) tools/sim_summary.py --status $$status --config $(CONFIG) --out $(SIM_OUT) $(SIM_OUT).log
 
 # COARSE SWEEP AT FINE 0 AND 15
-sweep: check-sim-args
-	signoff sim $(CONFIG) sweep --corner $(CORNER) --at both_ends=1
+sweep: check-sim-args $(CORE_GDS) $(CORE_NETLIST)
+	signoff sim $(CONFIG) sweep --corner $(CORNER) --at both_ends=1 --out build/sim/sweep_$(CORNER)
 
 check-sim-args:
 	@$(PYTHON) tools/check_sim_args.py --corner "$(CORNER)" --temp "$(TEMP)" --code "$(CODE)"
@@ -49,17 +64,33 @@ signoff:
 layout: layout-netlist
 	signoff run signoff/powtick_core.toml
 
+# layout-gds and layout-netlist redraw every time. sim and sweep build the two files
+# only when they are missing or older than their sources.
+define draw-core
+@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no Python with the klayout module"; exit 1; }
+$(PYTHON_EXE) layout/powtick_core.py $(CORE_GDS)
+endef
+
+define extract-core
+signoff extract signoff/powtick_core.toml -D extracted= powtick_core
+$(PYTHON) -m powtick.fold build/extracted/powtick_core.spice $(CORE_NETLIST)
+endef
+
 layout-netlist: layout-gds
-	signoff extract signoff/powtick_core.toml -D extracted= powtick_core
-	$(PYTHON) -m powtick.fold build/extracted/powtick_core.spice build/extracted/powtick_core.folded.spice
+	$(extract-core)
 
 layout-gds:
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/powtick_core.py build/layout/powtick_core.gds
+	$(draw-core)
+
+$(CORE_GDS): layout/powtick_core.py $(CORE_CELLS)
+	$(draw-core)
+
+$(CORE_NETLIST): $(CORE_GDS) powtick/fold.py signoff/powtick_core.toml
+	$(extract-core)
 
 # Picture of the drawn core for the README
 layout-png: layout-gds
-	$(PYTHON_EXE) tools/snap_layout.py build/layout/powtick_core.gds doc/layout_core.png 900
+	$(PYTHON_EXE) tools/snap_layout.py $(CORE_GDS) doc/layout_core.png 900
 
 # FLOW
 # Trim logic through the stock OpenROAD flow, with work directories under build/flow
@@ -102,3 +133,19 @@ params:
 
 population:
 	$(PYTHON) -m powtick.model population --parts 2000 --seed 7
+
+# HELP
+help:
+	@echo "make sim CORNER=tt TEMP=27 CODE=16,8  whole macro at one corner, temperature and code (coarse,fine): frequency, duty and currents"
+	@echo "make sweep CORNER=tt                  coarse sweep at FINE 0 and 15 at one corner"
+	@echo "make test                             draws and extracts the core, signoff run on both configurations and pytest, as in CI"
+	@echo "make layout                           draws, extracts and folds the core, then signs off the drawn core alone"
+	@echo "make layout-png                       picture of the drawn core, doc/layout_core.png"
+	@echo "make trim FREF=10e6 WIN_CYCLES=160    production trim in d_cosim at one corner, recorded in runs/trim (hours of CPU)"
+	@echo "make params                           model parameter table at tt, ss and ff into powtick/params.csv"
+	@echo "make population                       trim and drift yield of 2000 parts drawn from the model"
+	@echo "make fine-sweep                       every fine code at coarse 6, 14 and 25 at tt, ss and ff, into runs/fine"
+	@echo "make crossings                        the blocks' shortest benches at the crossings, into runs/crossings"
+	@echo "make flow                             trim logic through the stock OpenROAD flow"
+	@echo "make montecarlo                       trim with 30 mismatch samples, outside CI"
+	@echo "make help                             this list"

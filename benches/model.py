@@ -40,6 +40,7 @@ MACRO_FROM = 100e-9
 # SAMPLED COPIES
 COPIES = 24
 SAMPLE_SEED = 17
+BIAS_SEED = 101        # the sampled biases take seeds 101 to 124
 PROBE_DRAIN = 0.5
 BANK_CODES = (0, 1, 2, 4, 8, 15)
 
@@ -293,6 +294,46 @@ VBF0 bf0 0 0
 """
 
 
+def bias_sampled_deck(env, header, copy):
+    """One copy of the bias into one group of the ring's 336 unit sources, at its operating point.
+
+    Each copy is a run of its own with its own seed: 24 self-biased loops with mismatch in one
+    circuit took minutes to find their operating point at ss."""
+    vdd = env["vdd"]
+    return f"""\
+Powtick model: a sampled copy of the bias with the ring's unit sources
+{header_lines(header, env['SIGNOFF_NETLIST'])}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+IREF 0 iref 20u
+RIREF iref 0 10meg
+XBIAS iref en vbn vbc hold vdd 0 powtick_bias
+
+* RING'S UNITS
+* 336 units in one group, the ring's two tails, with their drains near the ring's
+XRU ru vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=336 mult=336 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRK rd vbc ru 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=336 mult=336 ad=0.12 as=0.12 pd=1.42 ps=1.42
+VRU rd 0 {vdd - 0.9:.3f}
+
+.control
+op
+let i = -i(vru)
+echo "bias {copy} $&i"
+.endc
+.end
+"""
+
+
+def read_bias_sampled(log_text):
+    """Relative sigma of the ring's current over the sampled bias copies."""
+    number = r"([-+0-9.eE]+)"
+    currents = {int(match.group(1)): float(match.group(2))
+                for match in re.finditer(rf"^bias (\d+) {number}\s*$", log_text, re.MULTILINE)}
+    if sorted(currents) != list(range(COPIES)):
+        raise spice.SpiceError(f"sampled bias run printed {len(currents)} currents, expected {COPIES}")
+    return model.common_sigma([currents[copy] for copy in range(COPIES)])
+
+
 def read_sampled(log_text):
     loads = {}
     steer = {}
@@ -308,15 +349,17 @@ def read_sampled(log_text):
         raise spice.SpiceError(f"sampled run printed {len(loads)} loads, {len(steer)} steer and "
                                f"{len(bank)} bank values, expected {COPIES}, {6 * COPIES}, {5 * COPIES}")
 
-    # steer groups: fixed latch, fixed pair and each bit's own units
+    # steer groups: fixed latch, fixed pair and each bit's own units, each as a share of its
+    # copy's tail, so that a shift common to every unit stays out of them
+    totals = np.array([sum(steer[0, copy]) for copy in range(COPIES)])
     groups = []
-    latch = np.array([steer[0, copy][0] for copy in range(COPIES)])
+    latch = np.array([steer[0, copy][0] for copy in range(COPIES)]) / totals
     pair = np.array([steer[0, copy][1] - sum(steer[1 << bit, copy][0] - steer[0, copy][0]
-                                               for bit in range(5)) for copy in range(COPIES)])
+                                               for bit in range(5)) for copy in range(COPIES)]) / totals
     groups.append((model.LATCH_FIXED_UNITS, latch))
     groups.append((model.PAIR_FIXED_UNITS, pair))
     for bit, units in enumerate(model.COARSE_BIT_UNITS):
-        values = np.array([steer[1 << bit, copy][0] - steer[0, copy][0] for copy in range(COPIES)])
+        values = np.array([steer[1 << bit, copy][0] - steer[0, copy][0] for copy in range(COPIES)]) / totals
         groups.append((units, values))
     unit_current = model.unit_sigma(groups)
 
@@ -523,7 +566,8 @@ def main():
               "node_farad_low": node_low, "node_farad_high": node_high, "fine_bend_low": bend_low,
               "fine_bend_high": bend_high, "unit_farad": unit_farad, "flat_share": share,
               "gain_exponent": exponent, "supply_coeff": supply_coeff,
-              "unit_current_sigma": 0.0, "bank_unit_sigma": 0.0, "load_sigma": 0.0}
+              "unit_current_sigma": 0.0, "bank_unit_sigma": 0.0, "load_sigma": 0.0,
+              "bias_current_sigma": 0.0}
     values.update({f"shape_{order}": coefficient for order, coefficient in enumerate(coefficients)})
     part = model.build_part(model.refer(values), label=corner)
     frequencies = model.code_frequencies(part, temp, vdd)
@@ -547,6 +591,13 @@ def main():
     sampled_path.write_text(header)
     log = timed("sampled", sampled_deck(env, sampled_path, load_w, load_l))
     unit_sigma, bank_sigma, load_sigma = read_sampled(log)
+    logs = []
+    for copy in range(COPIES):
+        copy_path = folder / f"header_bias{copy}.spice"
+        copy_path.write_text(sampled_header(Path(env["SIGNOFF_HEADER"]).read_text(), BIAS_SEED + copy))
+        logs.append(timed(f"bias{copy}", bias_sampled_deck(env, copy_path, copy)))
+    cpu["sampled biases"] = sum(cpu.pop(f"bias{copy}") for copy in range(COPIES))
+    bias_sigma = read_bias_sampled("".join(logs))
 
     # NOISE AND JITTER
     common_mode = vdd - model.TAIL_UNITS * unit_current * load_ohm / 2
@@ -580,6 +631,7 @@ def main():
     record("sampled: 24 steers", "unit_current_sigma", unit_sigma)
     record("sampled: 24 banks", "bank_unit_sigma", bank_sigma)
     record("sampled: 24 loads", "load_sigma", load_sigma)
+    record("sampled: 24 biases into the ring's units", "bias_current_sigma", bias_sigma)
     record("noise: stage at the trimmed code", "noise_current", noise_current)
     record("noise and macro", "jitter_ps", jitter)
     with open(folder / f"params_{corner}.csv", "w", encoding="utf-8", newline="") as handle:
@@ -600,7 +652,7 @@ def main():
     print(f"gain exponent {exponent:.4f} (largest residual {temp_residual:.3f}%), "
           f"supply coefficient {supply_coeff:.4f} /V")
     print(f"sampled unit sigmas: steer {unit_sigma * 100:.3f}%, bank {bank_sigma * 100:.3f}%, "
-          f"load {load_sigma * 100:.3f}%")
+          f"load {load_sigma * 100:.3f}%; bias current {bias_sigma * 100:.3f}% (common to every unit)")
     print(f"model's trimmed code {coarse},{fine}"
           + (" (a fitted code)" if fitted else " (not a fitted code)"))
     print(f"ring frequency in the macro run {f_ring / 1e6:.4f} MHz")

@@ -11,32 +11,36 @@ XMOFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BETA MULTIPLIER
-* I_P = n U_T ln(8) / R_B is 2.5 uA at tt. W/L = 40 keeps M1 and M2 in weak inversion.
-XM1 N1 VA VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 N2 VG RS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC1 VA VNC N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 VP VNC N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* R_B is cut into segments near the length of the stage loads, so that its corner and tempco, head included, follow theirs
-XRB1 RS RB1 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po w=1 l=4.92
-XRB14 RB13 VSS VSS sky130_fd_pr__res_high_po w=1 l=4.92
-* The PMOS unit w=2 l=0.5 carries 0.625 uA. It is a standard device rather than a low-threshold one, because
-* its larger Vsg keeps the diode-side cascode in saturation when hot.
-XP1 P1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 P2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC1 VA VPC P1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPC2 VP VPC P2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I_P = n U_T ln(16) / R_B, 8.9 uA at tt. M1 is four groups in series and M2 four in parallel, so
+* K = 16 with equal areas, the least gate area for a given offset. Both stay weak (39 nA per square
+* at tt), where voff (7 mV um) adds to vth0 (3.356 mV um) as a threshold shift: 7.76 mV um over
+* 2 x 960 um2 is 0.35 mV, 0.5% of I_P at -40 C (70 mV on R_B) and 0.4% at 27 C (87 mV).
+XM1A N1 VA M1A VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 m=16 mult=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM1B M1A VA M1B VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 m=16 mult=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM1C M1B VA M1C VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 m=16 mult=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM1D M1C VA VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 m=16 mult=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2 N2 VG RS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 m=64 mult=64 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMC1 VA VNC N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 VP VNC N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R_B is cut into segments near the length of the stage loads, so that its corner and tempco, head included, follow theirs.
+* Twenty segments, ten in series of two, hold the kit's body (3.55% um) and head mismatch to about 0.4%.
+XRB1 RS RB1 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+XRB10 RB9 VSS VSS sky130_fd_pr__res_high_po w=1 l=4.92 m=2 mult=2
+* P1 and P2 are eight units of w=2.8 l=6.8 each (152 um2), in strong inversion (Vov near 0.3 V, gm/I
+* near 6.7 /V). 5.856 mV um over 2 x 152 um2 is 0.67 mV, 0.45% between the two, which ln(16) divides
+* to 0.16% of I_P. Their 0.34 V of drain at ss, -40 C and 1.62 V is the least that the cascode leaves.
+XP1 P1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=6.8 m=8 mult=8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XP2 P2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=6.8 m=8 mult=8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XPC1 VA VPC P1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC2 VP VPC P2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAOFF VA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPOFF VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -51,43 +55,57 @@ XVPN VPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 XVPD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * START-UP
-* The kicker lifts VA until a copy of I_P outweighs 0.16 uA of the reference and SD rises to VDD
+* The kicker lifts VA until a copy of I_P outweighs 0.16 uA of the reference and SD rises to VDD.
+* It must charge the 16 pF of M1 and M2 on VA within about 0.2 us, so it sources some 50 uA.
 XSS SD VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN SD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSR SD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKS KS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKA VA SD KS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKS KS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKA VA SD KS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * UNIT CURRENT
-* The subtracted share is the drift knob. out_units copies of the PMOS unit (0.625 uA at tt) feed
-* diode_units unit sources, less flat_units units of the reference. The unit current at tt is
-* 0.625 uA (out_units - flat_units) / diode_units = 1.18 uA, and the share is flat_units / 17: 2/17, as 4/17
-* left the latch short of its start margin at ss and -40 C, and the share moves only the cold drift points.
+* The subtracted share is the drift knob. out_units copies of the PMOS unit (I_P/8, 1.1 uA at tt) feed
+* a diode of diode_units unit sources, less flat_units units of the reference (0.625 uA each). The unit
+* current is 1.20 uA at tt, within 3% of the earlier bias, and the flat share of 1.25 uA in 11 uA
+* moves only the cold drift points.
 * flat_units must be 1 or more; for no subtraction XSUB and XSUBB are removed.
-.param out_units=19 flat_units=2 diode_units=9
-XPO PO VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m={out_units} mult={out_units} ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPOC VBN VPC PO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={out_units} mult={out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSUB VBN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={flat_units} mult={flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD MD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={diode_units} mult={diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.param out_units=10 flat_units=2 diode_units=9 stack=4
+* PO against P2: 5.856 mV um over 190 and 152 um2 is 0.64 mV, 0.43% at gm/I of 6.7 /V
+XPO PO VP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=6.8 m={out_units} mult={out_units} ad=0.81 as=0.81 pd=6.18 ps=6.18
+XPOC VBN VPC PO VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={2*out_units} mult={2*out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The flat share and the diode are stacks of stack unit sources in series, so each has stack^2 times the
+* area of the units whose current it carries. The unit's slope is 7.356 mV um (its narrow bin), and the
+* diode's 242 um2 against the ring's 564 um2 of units is 0.52 mV, 0.36% at gm/I of 7 /V.
+XSUB1 VBN IREF SUB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*flat_units} mult={stack*flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUB2 SUB1 IREF SUB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*flat_units} mult={stack*flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUB3 SUB2 IREF SUB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*flat_units} mult={stack*flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUB4 SUB3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*flat_units} mult={stack*flat_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1 MD VBN MD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*diode_units} mult={stack*diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2 MD1 VBN MD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*diode_units} mult={stack*diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 MD2 VBN MD3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*diode_units} mult={stack*diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4 MD3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={stack*diode_units} mult={stack*diode_units} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Always on, so that the diode sees the same drop as the boost diode behind its switch
 XMDP VBN VSS MD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDN VBN VDD MD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CASCODE GATE OF THE UNIT SOURCES
-* The unit sources keep about 0.5 V of drain at tt and 0.42 V when hot
-XBCP VBC VP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The unit sources keep about 0.5 V of drain at tt and 0.4 V when hot. XBCP is a short copy of the
+* PMOS unit that needs no matching, so that it adds little to the gate load on VP.
+XBCP VBC VP VDD VDD sky130_fd_pr__pfet_01v8 w=0.82 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBCC VBC VBC BCS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBCD BCS BCS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=24 mult=24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BOOST
 * Until shortly before HOLD falls, three more copies of the output, its diode, its flat share and the
 * VBC stack run in parallel, so VBN and VBC settle four times faster at the same per-unit current.
+* The boost needs no matching, so its diode and flat share are single units rather than stacks, and
+* its PMOS copies are l=2 devices of the unit's W/L: the unit's length would add 5 pF to VP.
 * Each group is cut at its drain and its gate by transmission gates, which must pass 0.8 V at 1.62 V and
 * -40 C. The pull-downs close two gate delays after the gates open.
 XBG1 BG BST VP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBG2 BG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPOB POB BG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m={3*out_units} mult={3*out_units} ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPOBC PBC VPC POB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={3*out_units} mult={3*out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOB POB BG VDD VDD sky130_fd_pr__pfet_01v8 w={0.82*3*out_units} l=2 ad={0.24*3*out_units} as={0.24*3*out_units} pd={2*0.82*3*out_units+0.58} ps={2*0.82*3*out_units+0.58}
+XPOBC PBC VPC POB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m={6*out_units} mult={6*out_units} ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOBP VBN BSTB PBC VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPOBN VBN BST PBC VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPOBL PBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,7 +123,7 @@ XSUBB SUBB SG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={3*flat_units} mult={
 XSUBP VBN BSTB SUBB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSUBN VBN BST SUBB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSUBL SUBB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBCB VBC BG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBCB VBC BG VDD VDD sky130_fd_pr__pfet_01v8 w=2.46 l=2 ad=0.71 as=0.71 pd=5.5 ps=5.5
 XBCBS VBC BSTB BCT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBCBC BCT BCT BCSB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBCBD BCSB BCSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=72 mult=72 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -222,3 +222,173 @@ row names a sign-off run.
      - Every group of matched units carries mult equal to m (steering, bank,
        bias, converter, lock-up ladder).
      - trim, duty and lockup_margin rows with 5 samples. Run in CI.
+
+Review of the drawn circuit
+---------------------------
+
+The drawn core, its extraction, the benches and the records of the fine sweep
+and the production trim were read again, and a fresh clone was tried as a new
+user would. Rows 18, 19, 21, 22 and 23 are mended by the work on the bank, the
+steering and the search that follows this circuit; until then they stand on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - An off unit's bottom plate floats at a leakage-set voltage, so at ff
+       and 125 C its switch conducts on each trough and one fine step is
+       negative (coarse 6, FINE 13 to 15: 341.10, 337.83 and 338.80 MHz).
+     - serious
+     - Each off plate is to be held well above the swing's trough by a keeper
+       sized by its admittance at 256 MHz and its DC current (row 28).
+     - fine_step row, which reads every step at ff with mismatch; pending
+       until the bank is redesigned.
+   * - 19
+     - The drawing runs the plate lines of different bits side by side (3.4 fF
+       from B2 to B3), so single steps fall from about 0.75% at FINE 0 to
+       0.33% at FINE 15 on the extracted core.
+     - serious
+     - Each plate's line is to leave on its own side, with VSS shields
+       between bits and between the bit buses.
+     - fine_step row on the extracted core and ``make fine-sweep``; pending
+       until the bank is redrawn.
+   * - 20
+     - The fine_step row took the mean step over the range, which met 0.4 to
+       0.8% while single steps ran from 0.27% to 1.36%.
+     - serious
+     - The trim bench reads every fine code at the trimmed coarse code and
+       prints each of the fifteen single steps under ``fine_step_pct``, which
+       the fine_step row reads value by value.
+     - fine_step row at tt, ss and ff with 5 samples. Run in CI; the drawn
+       bank misses it (pending list, with its figures).
+   * - 21
+     - The search was proven only on the model's smooth tables, and no
+       production trim at 160-cycle windows had finished.
+     - serious
+     - The logic bench is to run parts built from the extracted core's own
+       code tables with the window's quantisation, and the production trim is
+       to be run to the end at its defaults.
+     - Later work on the search and the production trim.
+   * - 22
+     - The switches of coarse bits 3 and 4 are as small as bit 0's but carry
+       8 and 16 units, so the bit-4 cascode sits near triode at ss, -40 C and
+       1.62 V.
+     - moderate
+     - Switch widths are to scale with their units, with the bit-4 cascode's
+       drain margin printed as its own row.
+     - Later work on the steering; pending row steer_bit4_switch.
+   * - 23
+     - Nothing read duty after a 27 C trim over supply and temperature, and
+       the converter bench was driven by an ideal sine larger than the ring's
+       cold swing.
+     - moderate
+     - The drift bench is to print the duty at each of its eight points as
+       its own row, and the converter bench is to be driven with the ring's
+       swing at code 31 and -40 C.
+     - Later work on duty.
+   * - 24
+     - ``make sim`` stopped at once on a fresh clone, because the extracted
+       core exists only after ``make layout``, and it failed at ff for the
+       800 uA row, which holds at tt only.
+     - moderate
+     - ``make sim`` and ``make sweep`` draw and extract the core when it is
+       missing or older than its sources. ``make sim`` prints a summary and
+       fails only when the simulation fails.
+     - tests/test_make_targets.py (``make -n sim`` on a clean copy of the
+       tree) and tests/test_spice_and_args.py (the summary). Run in CI.
+   * - 25
+     - The bias's mirrors were 1 um2 units in moderate inversion, so the
+       ring's current had a sigma of 9.4% at tt (bias_op bench, 30 samples),
+       a spread of several coarse codes.
+     - serious
+     - Every copy in the current path is sized from the kit's slopes: the
+       multiplier's pair as four groups in series against four in parallel,
+       the PMOS copies in strong inversion, the VBN diode and the flat share
+       as stacks of four unit sources, R_B of twenty segments
+       (doc/failure-bias-mirror-mismatch.rst).
+     - bias_spread row (at most 1.5%, 30 samples at tt, ss and ff),
+       range_fast_end and range_slow_end rows (3 sigma of 30 samples), and
+       the 30-sample trim record of ``make montecarlo``. Run in CI; the
+       record is in runs/montecarlo.
+   * - 26
+     - The model's population drew no shift common to every unit, so its
+       yield left out the largest mismatch term.
+     - moderate
+     - The model bench samples 24 biases, each with its own steering block,
+       and the population draws one current factor per part, carried into
+       frequency by the fitted gain exponent. The population prints its
+       untrimmed spread at code 16,0 beside the transistors' from the
+       30-sample trim record.
+     - tests/test_model.py; ``make params`` and ``make population``.
+   * - 27
+     - The standby current was read 30 to 60 ns into a run that starts from
+       an operating point with EN low, while the converter's self-bias and
+       the bias's timers settle on that scale or slower.
+     - moderate
+     - The standby bench lets EN fall on a running macro and reads the
+       current once every node has settled.
+     - standby row (at most 0.1 uA at tt, 30 samples), printed at ss and ff.
+       Run in CI.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A PMOS pull-up held on by its bit has an admittance of about 8 uS at
+       256 MHz whatever its length, so an off bit-0 unit would keep about
+       2.1 fF on the node.
+     - serious
+     - The keeper is to be set by two numbers: an admittance at 256 MHz of at
+       most a tenth of omega C of the plate, and a DC current above the off
+       switch's leakage at ff and 125 C.
+     - Later work on the bank; fine_step row and the off plate's printed
+       voltage.
+   * - 29
+     - In weak inversion the kit's voff mismatch adds to vth0's, so the
+       multiplier's pair alone moved I_P by 3.7% at 27 C and 4.7% at -40 C.
+     - serious
+     - K = 16 from four groups in series against four in parallel, equal
+       areas of 960 um2, budgeted with both slopes: 0.35 mV, about 0.5% of
+       I_P at -40 C.
+     - bias_spread, range_fast_end and range_slow_end rows. Run in CI.
+   * - 30
+     - Large gates on VP slow the multiplier's start, and boost copies that
+       follow the matched unit would add several pF.
+     - serious
+     - Only the copies that set the ring's current are large. The boost and
+       cascode-gate copies are l = 2 um devices of the unit's W/L, and the
+       kicker was widened to charge the 16 pF on VA within about 0.2 us.
+     - bias_start (0.60 to 1.09 us in a development run) and startup rows at
+       every corner and both temperatures. Run in CI.
+   * - 31
+     - With the kit's MIM mismatch the 7-to-8 step spreads about 19% at
+       3 sigma over four banks, so every step fits 0.4 to 0.8% only for a tt
+       first step of 0.60 to 0.63%.
+     - serious
+     - The unit is to be built for the step's window (larger plates in
+       series, the tt step near 0.61%, every added fF counted).
+     - Later work on the bank; fine_step row.
+   * - 32
+     - Thirty samples of the range, bias and standby benches with a trim
+       bench that reads every fine code add 135 to 185 CPU-minutes.
+     - moderate
+     - The bias's spread comes from operating points, each range end is
+       sampled only at the corner where it binds on a 120 ns bench, and the
+       standby run lets the ring die and the timestep grow.
+     - CI time in the README's table.

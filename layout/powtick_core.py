@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -6,8 +5,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# SIZES TAKEN FROM THE SCHEMATIC
-# Checked against cells/*.spice before anything is drawn
+# DEVICE SIZES
+# These must equal the sizes in cells/*.spice, which the core's LVS compares
 RES_W, RES_L = 1.0, 4.32
 PAIR_W, PAIR_L = 30.0, 0.25
 LATCH_W, LATCH_L = 64.0, 0.25
@@ -41,95 +40,8 @@ LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71,
 METALS = ["li", "m1", "m2", "m3", "m4"]
 
 
-class SchematicError(Exception):
+class DrawingError(Exception):
     pass
-
-
-# SCHEMATIC CHECK
-
-def read_subcircuits(path):
-    """{subcircuit: {instance: (nodes, model, parameters)}}"""
-    lines, found, current = [], {}, None
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = found.setdefault(words[1].lower(), {})
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xXcCrRmM":
-            plain = [word for word in words[1:] if "=" not in word]
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            current[words[0].upper()] = ([node.upper() for node in plain[:-1]], plain[-1].lower(), params)
-    return found
-
-
-def check_schematic(folder=ROOT / "cells"):
-    cells = {}
-    for name in ("powtick_core", "powtick_stage", "powtick_steer", "powtick_capbank"):
-        cells.update(read_subcircuits(Path(folder) / f"{name}.spice"))
-    problems = []
-
-    def expect(cell, instance, nodes=None, model=None, **sizes):
-        found = cells.get(cell, {}).get(instance)
-        if found is None:
-            problems.append(f"{cell}: {instance} is missing")
-            return
-        got_nodes, got_model, params = found
-        if nodes is not None and got_nodes != nodes.split():
-            problems.append(f"{cell}: {instance} is on {' '.join(got_nodes)}, drawn on {nodes}")
-        if model is not None and not got_model.endswith(model):
-            problems.append(f"{cell}: {instance} is a {got_model}, drawn as {model}")
-        for key, value in sizes.items():
-            got = params.get(key, "1" if key in ("m", "mult", "nf") else None)
-            if got is None or abs(float(got) - value) > 1e-6 * max(1.0, abs(value)):
-                problems.append(f"{cell}: {instance} has {key}={got}, drawn with {key}={value:g}")
-
-    stage, steer, bank, core = "powtick_stage", "powtick_steer", "powtick_capbank", "powtick_core"
-    expect(stage, "XRP", "VDD OUTP VSS", "res_high_po", w=RES_W, l=RES_L)
-    expect(stage, "XRN", "VDD OUTN VSS", "res_high_po", w=RES_W, l=RES_L)
-    expect(stage, "XMPP", "OUTN INP TP VSS", "nfet_01v8", w=PAIR_W, l=PAIR_L)
-    expect(stage, "XMPN", "OUTP INN TP VSS", "nfet_01v8", w=PAIR_W, l=PAIR_L)
-    expect(stage, "XMLP", "OUTN OUTP TL VSS", "nfet_01v8", w=LATCH_W, l=LATCH_L)
-    expect(stage, "XMLN", "OUTP OUTN TL VSS", "nfet_01v8", w=LATCH_W, l=LATCH_L)
-    expect(stage, "XMH", "OUTN HOLD TP VSS", "nfet_01v8", w=HOLD_W, l=HOLD_L)
-    expect(stage, "XMHD", "OUTP VSS TP VSS", "nfet_01v8", w=HOLD_W, l=HOLD_L)
-    expect(steer, "XMFL", "FL VBN VSS VSS", "nfet_01v8", w=UNIT_W, l=UNIT_L, m=FIXED_LATCH, mult=FIXED_LATCH)
-    expect(steer, "XMFP", "FP VBN VSS VSS", "nfet_01v8", w=UNIT_W, l=UNIT_L, m=FIXED_PAIR, mult=FIXED_PAIR)
-    expect(steer, "XKFL", "TL VBC FL VSS", "nfet_01v8", w=CASC_LATCH_W, l=CASC_L, nf=CASC_NF)
-    expect(steer, "XKFP", "TP VBC FP VSS", "nfet_01v8", w=CASC_PAIR_W, l=CASC_L, nf=CASC_NF)
-    for bit in range(COARSE_BITS):
-        units = BIT_UNITS[bit]
-        expect(steer, f"XM{bit}", f"S{bit} VBN VSS VSS", "nfet_01v8", w=UNIT_W, l=UNIT_L, m=units, mult=units)
-        expect(steer, f"XK{bit}", f"D{bit} VBC S{bit} VSS", "nfet_01v8", w=UNIT_W * units, l=CASC_L)
-        expect(steer, f"XSL{bit}", f"TL C{bit} D{bit} VSS", "nfet_01v8", w=SWITCH_W, l=SWITCH_L)
-        expect(steer, f"XSP{bit}", f"TP N{bit} D{bit} VSS", "nfet_01v8", w=SWITCH_W, l=SWITCH_L)
-        expect(steer, f"XIP{bit}", f"N{bit} C{bit} VDD VDD", "pfet_01v8", w=INV_P_W, l=SWITCH_L)
-        expect(steer, f"XIN{bit}", f"N{bit} C{bit} VSS VSS", "nfet_01v8", w=INV_N_W, l=SWITCH_L)
-    expect(bank, "XCF", "NODE VSS", "cap_mim_m3_1", w=MIM_W, l=MIM_W, m=BANK_FIXED, mult=BANK_FIXED)
-    for bit in range(FINE_BITS):
-        for unit in range(2 ** bit):
-            expect(bank, f"XC{bit}{chr(65 + unit)}", f"NODE B{bit}", "cap_mim_m3_1", w=MIM_W, l=MIM_W)
-        expect(bank, f"XS{bit}", f"B{bit} F{bit} VSS VSS", "nfet_01v8", w=BANK_SWITCH_W[bit], l=SWITCH_L)
-    for cell, count in ((stage, 8), (steer, 4 + 6 * COARSE_BITS), (bank, 1 + 2 ** FINE_BITS - 1 + FINE_BITS)):
-        if len(cells.get(cell, {})) != count:
-            problems.append(f"{cell}: {len(cells.get(cell, {}))} devices, {count} drawn")
-    expect(core, "XS1", "OUTN OUTP S1P S1N TP1 TL1 HOLD VDD VSS", "powtick_stage")
-    expect(core, "XS2", "S1P S1N OUTP OUTN TP2 TL2 VSS VDD VSS", "powtick_stage")
-    expect(core, "XT1", "C4 C3 C2 C1 C0 VBN VBC TP1 TL1 VDD VSS", "powtick_steer")
-    expect(core, "XT2", "C4 C3 C2 C1 C0 VBN VBC TP2 TL2 VDD VSS", "powtick_steer")
-    for name, node in (("XB1P", "S1P"), ("XB1N", "S1N"), ("XB2P", "OUTP"), ("XB2N", "OUTN")):
-        expect(core, name, f"{node} F3 F2 F1 F0 VSS", "powtick_capbank")
-    extra = sorted(set(cells.get(core, {})) - {"XS1", "XS2", "XT1", "XT2", "XB1P", "XB1N", "XB2P", "XB2N"})
-    if extra:
-        problems.append(f"{core}: {', '.join(extra)} are not drawn (the drawn core has no estimated wire loads)")
-    if problems:
-        raise SchematicError("the schematic differs from the drawing's sizes:\n  " + "\n  ".join(problems))
 
 
 # PRIMITIVES
@@ -436,7 +348,7 @@ def bank_plan(rows, cols, fixed):
             plan[r0 + dr, c0 + dc] = "B3"
     spare = rows * cols - fixed - (2 ** FINE_BITS - 1)
     if spare < 0 or spare % 2:
-        raise SchematicError(f"{fixed} fixed units do not fit a {rows} x {cols} bank")
+        raise DrawingError(f"{fixed} fixed units do not fit a {rows} x {cols} bank")
     far = sorted(((r - r0) ** 2 + (c - c0) ** 2, r, c) for (r, c), net in plan.items() if net == "VSS" and (r, c) < (r0, c0))
     for _, r, c in reversed(far[-spare // 2:] if spare else []):
         plan[r, c] = plan[rows - 1 - r, cols - 1 - c] = None
@@ -555,11 +467,11 @@ def steer_plan():
     groups = steer_groups()
     total = sum(groups.values())
     if total % 2:
-        raise SchematicError(f"{total} unit sources in a steering block cannot fill two rows")
+        raise DrawingError(f"{total} unit sources in a steering block cannot fill two rows")
     cols = total // 2
     odd = [net for net, units in groups.items() if units % 2]
     if len(odd) not in (0, 2):
-        raise SchematicError(f"groups {', '.join(odd)} have odd counts that cannot share a mirrored column")
+        raise DrawingError(f"groups {', '.join(odd)} have odd counts that cannot share a mirrored column")
     lower, upper = [None] * cols, [None] * cols
     mixed = cols // 2
     if odd:
@@ -963,14 +875,13 @@ def draw_bank_size():
 
 def main(argv):
     output = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "powtick_core.gds"
-    try:
-        check_schematic()
-    except SchematicError as error:
-        sys.exit(f"powtick_core.py: {error}")
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = Canvas(layout, "powtick_core")
-    box = draw_core(canvas)["box"]
+    try:
+        box = draw_core(canvas)["box"]
+    except DrawingError as error:
+        sys.exit(f"powtick_core.py: {error}")
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     print(f"wrote {output}: {box[2] - box[0]:.1f} x {box[3] - box[1]:.1f} um")

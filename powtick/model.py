@@ -75,6 +75,7 @@ PARAMETERS = {
     "unit_current_sigma": ("", False),
     "bank_unit_sigma": ("", False),
     "load_sigma": ("", False),
+    "bias_current_sigma": ("", False),
     "noise_current": ("A2/Hz", True),
     "jitter_ps": ("ps", True),
 }
@@ -151,6 +152,7 @@ class Part:
     flat_share: float = 0.0
     gain_exponent: float = 0.0
     supply_coeff: float = 0.0
+    current_factor: float = 1.0
     label: str = ""
     process: float = field(default=0.0, compare=False)
 
@@ -167,6 +169,8 @@ class Part:
                 raise ModelError(f"part {self.label!r}: {name} must be finite and positive")
         if not 0 <= self.flat_share < 1:
             raise ModelError(f"part {self.label!r}: flat share {self.flat_share} outside [0, 1)")
+        if not (math.isfinite(self.current_factor) and self.current_factor > 0):
+            raise ModelError(f"part {self.label!r}: current factor {self.current_factor} is not positive")
         object.__setattr__(self, "load_ohm", load)
         object.__setattr__(self, "node_farad", cap)
         object.__setattr__(self, "delay_shape", delay)
@@ -208,7 +212,9 @@ def code_frequencies(part, temp=27.0, vdd=1.8):
     delays = part.load_ohm[:, None, None] * part.delay_shape[:, :, None] * part.node_farad
     frequency = 1 / (2 * delays.sum(axis=0)).reshape(CODES)
     terms = (part.load_tc1, part.load_tc2, part.flat_share, part.gain_exponent, part.supply_coeff)
-    return frequency * drift_factor(terms, temp, vdd)
+    # the bias's own mismatch moves every unit together, as a gain term at every temperature
+    gain = part.current_factor ** part.gain_exponent
+    return frequency * gain * drift_factor(terms, temp, vdd)
 
 
 def synthetic_part(f_fastest_hz, coarse_step_pct, fine_step_pct):
@@ -341,6 +347,17 @@ def unit_sigma(groups):
     return sigma
 
 
+def common_sigma(values):
+    """Relative sigma of a quantity sampled once per copy, such as the tail current that a bias sets."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 3 or not np.all(np.isfinite(values)) or not np.mean(values) > 0:
+        raise ModelError("a common spread needs three or more finite, positive samples")
+    sigma = float(np.std(values, ddof=1) / np.mean(values))
+    if sigma == 0:
+        raise ModelError("the samples do not differ: mismatch was not sampled")
+    return sigma
+
+
 def jitter_estimate(noise_current, period, node_farad, slew):
     """Rms period jitter from the stage's differential noise current density (A2/Hz, one-sided).
 
@@ -432,6 +449,7 @@ class Corner:
     unit_current_sigma: float
     bank_unit_sigma: float
     load_sigma: float
+    bias_current_sigma: float
 
 
 def refer(values):
@@ -453,7 +471,8 @@ def refer(values):
                   fine_bend_low=values["fine_bend_low"], fine_bend_high=values["fine_bend_high"],
                   unit_farad=values["unit_farad"], shape=coefficients * scale, flat_share=share_ref, gain_exponent=exponent,
                   supply_coeff=supply, unit_current_sigma=values["unit_current_sigma"],
-                  bank_unit_sigma=values["bank_unit_sigma"], load_sigma=values["load_sigma"])
+                  bank_unit_sigma=values["bank_unit_sigma"], load_sigma=values["load_sigma"],
+                  bias_current_sigma=values["bias_current_sigma"])
 
 
 def between(corners, process):
@@ -482,11 +501,13 @@ def between(corners, process):
                   flat_share=linear("flat_share"), gain_exponent=linear("gain_exponent"),
                   supply_coeff=linear("supply_coeff"),
                   unit_current_sigma=linear("unit_current_sigma"),
-                  bank_unit_sigma=linear("bank_unit_sigma"), load_sigma=linear("load_sigma"))
+                  bank_unit_sigma=linear("bank_unit_sigma"), load_sigma=linear("load_sigma"),
+                  bias_current_sigma=linear("bias_current_sigma"))
 
 
 def build_part(corner, rng=None, label="", process=0.0):
-    """A part from corner values; with rng, each unit group, bank and load draws its mismatch."""
+    """A part from corner values; with rng, each unit group, bank and load draws its mismatch, and
+    the bias draws one current factor common to every unit."""
     def draw(sigma, size):
         return np.zeros(size) if rng is None else sigma * rng.standard_normal(size)
 
@@ -511,10 +532,13 @@ def build_part(corner, rng=None, label="", process=0.0):
         caps.append(np.mean(nodes, axis=0))
         loads.append(corner.load_ohm * np.mean(1 + draw(corner.load_sigma, 2)))
 
+    current_factor = 1 + draw(corner.bias_current_sigma, 1)[0]
+    if not current_factor > 0:
+        raise ModelError(f"a drawn bias current factor of {current_factor:.3f} leaves no tail current")
     return Part(load_ohm=np.array(loads), node_farad=np.array(caps), delay_shape=np.array(delays),
                 load_tc1=corner.load_tc1, load_tc2=corner.load_tc2, flat_share=corner.flat_share,
                 gain_exponent=corner.gain_exponent, supply_coeff=corner.supply_coeff,
-                label=label, process=process)
+                current_factor=float(current_factor), label=label, process=process)
 
 
 def corner_values(table=None):
@@ -636,7 +660,28 @@ def describe(outcome):
             f"at {temp:g} C, {vdd:g} V")
 
 
-def report_population(count, seed, table_path=PARAMS_FILE, out=sys.stdout):
+SPREAD_CODE = 256        # coarse 16, FINE 0: the search's first window
+SPREAD_PARTS = 500
+
+
+def untrimmed_spread(table, corner, parts=SPREAD_PARTS, seed=0, code=SPREAD_CODE):
+    """Sigma over mean of f at one code over parts of one corner's process, at its own temperature
+    and supply, with every mismatch term drawn."""
+    if corner not in CORNERS:
+        raise ModelError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
+    if not 0 <= code < CODES:
+        raise ModelError(f"code {code} is outside 0 to {CODES - 1}")
+    if not isinstance(parts, int) or parts < 3:
+        raise ModelError(f"a spread needs 3 or more parts, not {parts!r}")
+    values = corner_values(table)[corner]
+    rng = np.random.default_rng([seed, CORNERS.index(corner)])
+    temp, vdd = table[corner]["temp"], table[corner]["vdd"]
+    frequencies = np.array([code_frequencies(build_part(values, rng), temp, vdd)[code]
+                            for _ in range(parts)])
+    return float(np.std(frequencies, ddof=1) / np.mean(frequencies))
+
+
+def report_population(count, seed, table_path=PARAMS_FILE, out=sys.stdout, measured=None):
     started = time.process_time()
     table = read_table(table_path)
     parts = draw_parts(count, seed, table)
@@ -671,6 +716,18 @@ def report_population(count, seed, table_path=PARAMS_FILE, out=sys.stdout):
     jitter = ", ".join(f"{corner} {table[corner]['jitter_ps']:.3g} ps" for corner in CORNERS)
     print(f"period jitter, rms, an estimate from the stage's .noise at each corner's trimmed code "
           f"(ngspice has no periodic noise analysis): {jitter}", file=out)
+    coarse, fine = divmod(SPREAD_CODE, FINE_CODES)
+    print(f"untrimmed spread at code {coarse},{fine}, sigma over mean, {SPREAD_PARTS} parts of each "
+          "corner's process at its own temperature and supply:", file=out)
+    for corner in CORNERS:
+        spread = untrimmed_spread(table, corner, seed=seed)
+        if measured is None or corner not in measured:
+            beside = "transistors: no sampled runs given"
+        else:
+            samples, sigma, source = measured[corner]
+            beside = f"transistors {100 * sigma:.3f}% over {samples} samples ({source})"
+        print(f"  {corner}: model {100 * spread:.3f}%, {beside}", file=out)
+    elapsed = time.process_time() - started
     print(f"time: {elapsed:.2f} s of CPU", file=out)
     return outcomes
 
@@ -703,22 +760,62 @@ def collect(output, folders):
 
 # COMMAND LINE
 
+SEED_MAX = 2 ** 32 - 1
+
+
+def seed_value(text):
+    try:
+        seed = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if not 0 <= seed <= SEED_MAX:
+        raise argparse.ArgumentTypeError(f"{seed} is outside 0 to {SEED_MAX}")
+    return seed
+
+
+def part_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of parts") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, not {count}")
+    return count
+
+
+def table_file(text):
+    # Read once here, so that a bad table stops with the usage like any other bad argument
+    path = Path(text)
+    try:
+        read_table(path)
+    except ModelError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return path
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m powtick.model")
+    parser = argparse.ArgumentParser(prog="python -m powtick.model",
+                                     description="Error model of the trimmed ring")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("population", help="trim and drift of virtual parts")
-    run.add_argument("--parts", type=int, default=2000)
-    run.add_argument("--seed", type=int, default=7)
-    run.add_argument("--table", type=Path, default=PARAMS_FILE)
-    join = commands.add_parser("table", help="join the model bench's per-corner files")
-    join.add_argument("output", type=Path)
-    join.add_argument("folders", type=Path, nargs="+")
+    run = commands.add_parser("population", help="trim and drift of virtual parts",
+                              description="Draws virtual parts between the corners, trims each "
+                                          "with the search and prints the yields and worst parts.")
+    run.add_argument("--parts", type=part_count, default=2000,
+                     help="number of virtual parts to draw and trim (default %(default)s)")
+    run.add_argument("--seed", type=seed_value, default=7,
+                     help=f"seed of the process and mismatch draws, 0 to {SEED_MAX} (default %(default)s)")
+    run.add_argument("--table", type=table_file, default=str(PARAMS_FILE),
+                     help="parameter table written by make params (default powtick/params.csv)")
+    join = commands.add_parser("table", help="join the model bench's per-corner files",
+                               description="Joins the params_<corner>.csv files of the model bench's "
+                                           "runs at tt, ss and ff into one parameter table.")
+    join.add_argument("output", type=Path, help="table to write, for example powtick/params.csv")
+    join.add_argument("folders", type=Path, nargs="+",
+                      help="run folders of the model bench (signoff sim --out), searched for params_<corner>.csv")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "population":
-            if args.parts < 1:
-                raise ModelError(f"--parts must be 1 or more, not {args.parts}")
             report_population(args.parts, args.seed, args.table)
         else:
             collect(args.output, args.folders)

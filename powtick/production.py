@@ -10,6 +10,15 @@ F_REF_RANGE = (1e6, 20e6)     # the logic bench's REF range
 TARGET_ROUNDING = 1e-3        # a fifth of a fine step
 CORNERS = ("tt", "ss", "ff")
 
+# LENGTH AND CPU TIME OF A RUN
+CPU_S_PER_NS = 0.24           # whole macro with the logic in d_cosim, at tt
+EXPECTED_WINDOWS = 10
+# REF cycles that each window takes beyond its own length for settling, issue and
+# the synchronisers: 17.2 us a window at 160 cycles of 10 MHz
+WINDOW_EXTRA_CYCLES = 12
+START_DELAY = 50e-9           # REF's first edge
+START_EDGE = 5                # REF periods from there to START
+
 WINDOW_LINE = re.compile(r"^TRIM WINDOW ([0-9.]+) (\d+) (\d+)\s*$", re.M)
 DONE_LINE = re.compile(r"^TRIM DONE ([0-9.]+) (\d+) (\d+)\s*$", re.M)
 TRIM_LINE = re.compile(r"^TRIM .*$", re.M)
@@ -41,6 +50,16 @@ def settings(fref_text, win_text):
                          f"{abs(target - exact) / exact * 100:.2f}% off 256 MHz; "
                          "choose WIN_CYCLES so that 64e6 * WIN_CYCLES / FREF is whole")
     return f_ref, win_cycles, target
+
+
+def expected_run_s(f_ref, win_cycles):
+    """Length of the macro's transient for a search of about EXPECTED_WINDOWS windows."""
+    cycles = START_EDGE + EXPECTED_WINDOWS * (win_cycles + WINDOW_EXTRA_CYCLES)
+    return START_DELAY + cycles / f_ref
+
+
+def expected_cpu_s(f_ref, win_cycles):
+    return expected_run_s(f_ref, win_cycles) * 1e9 * CPU_S_PER_NS
 
 
 def windows_from_log(log_text):

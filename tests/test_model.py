@@ -2,6 +2,7 @@ import importlib.util
 import math
 import re
 import subprocess
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -39,7 +40,8 @@ def table_rows(**changes):
                   "fine_bend_low": 0.004, "fine_bend_high": 0.006,
                   "shape_0": 0.5, "shape_1": 0.6, "shape_2": 0.0, "shape_3": 1.0, "shape_4": 0.0,
                   "gain_exponent": 0.7, "supply_coeff": 0.05, "unit_current_sigma": 0.02,
-                  "bank_unit_sigma": 0.004, "load_sigma": 0.003, "noise_current": 1e-23,
+                  "bank_unit_sigma": 0.004, "load_sigma": 0.003, "bias_current_sigma": 0.01,
+                  "noise_current": 1e-23,
                   "jitter_ps": 0.2, **own}
         values.update(changes.get(corner, {}))
         rows += [(corner, name, value, "test run") for name, value in values.items()]
@@ -485,14 +487,16 @@ def test_window_frequency_on_a_known_ring():
     assert slope == pytest.approx(0.3 * 2 * np.pi * 256e6, rel=1e-3)
 
 
-def sampled_log(copies=bench.COPIES, drop=None):
+def sampled_log(copies=bench.COPIES, drop=None, bias_sigma=0.0):
     rng = np.random.default_rng(2)
     lines = []
     for copy in range(copies):
         lines.append(f"load {copy} {1780 * (1 + 0.003 * rng.standard_normal()):.6e}")
-    unit = 1.18e-6
+    # each copy's own bias scales all of its units alike
+    biases = 1 + bias_sigma * rng.standard_normal(copies)
     for code in (0, 1, 2, 4, 8, 16):
         for copy in range(copies):
+            unit = 1.18e-6 * biases[copy]
             latch = unit * (63 + code) * (1 + 0.002 * rng.standard_normal())
             pair = unit * (168 - 63 - code)
             lines.append(f"steer {code} {copy} {latch:.6e} {pair:.6e}")
@@ -509,6 +513,71 @@ def test_read_sampled_gives_three_spreads():
     assert 0 < unit < 0.1
     assert 0 < bank < 0.05
     assert load == pytest.approx(0.003, rel=0.5)
+
+
+def test_bias_shift_stays_out_of_the_steer_groups():
+    # a common 5% spread must neither enter the unit sigma nor hide the steer's own
+    alone = bench.read_sampled(sampled_log(bias_sigma=0.0))
+    shifted = bench.read_sampled(sampled_log(bias_sigma=0.05))
+    assert shifted[0] == pytest.approx(alone[0], rel=0.05)
+
+
+def bias_log(currents):
+    return "".join(f"bias {copy} {value:.6e}\n" for copy, value in enumerate(currents))
+
+
+def test_read_bias_sampled_on_known_currents():
+    currents = 400e-6 * (1 + 0.01 * np.resize([1.0, -1.0], bench.COPIES))
+    assert bench.read_bias_sampled(bias_log(currents)) == pytest.approx(0.01 * math.sqrt(24 / 23), rel=1e-6)
+    with pytest.raises(spice.SpiceError):
+        bench.read_bias_sampled(bias_log(currents[:-1]))
+    with pytest.raises(spice.SpiceError):
+        bench.read_bias_sampled(bias_log(currents).replace("bias 5 ", "bias 5 x"))
+
+
+def test_common_sigma_of_known_samples():
+    assert model.common_sigma([0.9, 1.0, 1.1]) == pytest.approx(0.1)
+    assert model.common_sigma([1.1, 1.0, 0.9]) == pytest.approx(0.1)
+    for bad in ([1.0, 1.0], [1.0, float("nan"), 1.0], [-1.0, -1.0, -2.0]):
+        with pytest.raises(model.ModelError):
+            model.common_sigma(bad)
+    with pytest.raises(model.ModelError):
+        model.common_sigma([2.0, 2.0, 2.0])
+
+
+def test_bias_current_moves_every_code_by_its_gain(table_file):
+    part = model.build_part(model.corner_values(model.read_table(table_file))["tt"])
+    faster = replace(part, current_factor=1.1)
+    ratio = model.code_frequencies(faster) / model.code_frequencies(part)
+    assert np.allclose(ratio, 1.1 ** part.gain_exponent)
+    with pytest.raises(model.ModelError):
+        replace(part, current_factor=0.0)
+
+
+def test_population_draws_a_common_current(table_file):
+    table = model.read_table(table_file)
+    corner = model.corner_values(table)["tt"]
+    parts = [model.build_part(corner, np.random.default_rng(seed)) for seed in range(200)]
+    factors = np.array([part.current_factor for part in parts])
+    assert np.std(factors) == pytest.approx(0.01, rel=0.2)
+    without = replace(corner, bias_current_sigma=0.0)
+    assert model.build_part(without, np.random.default_rng(1)).current_factor == 1.0
+
+
+def test_untrimmed_spread_grows_with_the_bias_sigma(tmp_path):
+    small, large = tmp_path / "small.csv", tmp_path / "large.csv"
+    model.write_table(small, table_rows(), "tests/test_model.py")
+    changes = {corner: {"bias_current_sigma": 0.05} for corner in CORNER_VALUES}
+    model.write_table(large, table_rows(**changes), "tests/test_model.py")
+    narrow = model.untrimmed_spread(model.read_table(small), "ss", parts=300)
+    wide = model.untrimmed_spread(model.read_table(large), "ss", parts=300)
+    # the gain exponent of 0.7 carries 5% of current into about 3.5% of frequency
+    assert wide == pytest.approx(0.035, rel=0.25)
+    assert narrow < wide / 2
+    with pytest.raises(model.ModelError):
+        model.untrimmed_spread(model.read_table(small), "nokit")
+    with pytest.raises(model.ModelError):
+        model.untrimmed_spread(model.read_table(small), "tt", parts=2)
 
 
 @pytest.mark.parametrize("drop", ["load 3 ", "steer 16 ", "bank 8 5 "])
@@ -542,21 +611,54 @@ def test_population_prints_yields_worst_parts_jitter_and_time(table_file):
 
 @pytest.mark.parametrize("args, message", [
     (("sweep",), "invalid choice"),
-    (("population", "--parts", "0"), "--parts must be 1 or more"),
-    (("population", "--parts", "many"), "invalid int"),
-    (("population", "--table", "/nonexistent/params.csv"), "cannot read"),
+    (("population", "--parts", "0"), "argument --parts: must be 1 or more, not 0"),
+    (("population", "--parts", "-5"), "argument --parts: must be 1 or more, not -5"),
+    (("population", "--parts", "many"), "argument --parts: 'many' is not a whole number"),
+    (("population", "--seed", "-1"), "argument --seed: -1 is outside 0 to 4294967295"),
+    (("population", "--seed", "4294967296"), "argument --seed: 4294967296 is outside 0 to 4294967295"),
+    (("population", "--seed", "1.5"), "argument --seed: '1.5' is not a whole number"),
+    (("population", "--table", "/nonexistent/params.csv"), "argument --table: cannot read"),
 ])
-def test_bad_arguments_stop_with_a_message(args, message):
+def test_bad_arguments_stop_with_the_usage(args, message):
     result = run_cli(*args)
-    assert result.returncode != 0
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage:")
     assert message in result.stderr
+    assert "Traceback" not in result.stderr
 
 
-def test_garbled_table_stops_the_population(table_file):
-    table_file.write_text(table_file.read_text().replace("tt,shape_3,1,", "tt,shape_3,one,"))
+def test_largest_seed_is_taken(table_file):
+    result = run_cli("population", "--parts", "3", "--seed", "4294967295", "--table", str(table_file))
+    assert result.returncode == 0, result.stderr
+    assert "seed 4294967295" in result.stdout
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("tt,shape_3,1,", "tt,shape_3,one,"), "not a number"),
+    (lambda text: text.split("\n", 1)[1], "first line must name the generator"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ff,load_ohm")),
+     "corner ff lacks load_ohm"),
+    (lambda text: "", "first line must name the generator"),
+])
+def test_garbled_table_stops_with_the_usage(table_file, garble, message):
+    table_file.write_text(garble(table_file.read_text()))
     result = run_cli("population", "--parts", "5", "--table", str(table_file))
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
+    assert result.returncode == 2
+    assert "argument --table:" in result.stderr
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_help_describes_every_option():
+    population = run_cli("population", "--help")
+    assert population.returncode == 0
+    for text in ("--parts PARTS  number of virtual parts", "--seed SEED    seed of the process",
+                 "0 to 4294967295", "--table TABLE  parameter table written by make params"):
+        assert text in population.stdout
+    table = run_cli("table", "--help")
+    assert table.returncode == 0
+    assert "table to write" in table.stdout
+    assert "params_<corner>.csv" in table.stdout
 
 
 def test_table_command_joins_the_corner_files(tmp_path):

@@ -1,5 +1,9 @@
+import os
 import shutil
+import signal
 import subprocess
+import sys
+import time
 
 import pytest
 
@@ -41,6 +45,26 @@ def test_count_frequency_of_a_known_count():
     assert production.count_frequency(1024, 10e6, 160) == pytest.approx(256e6)
     assert production.count_frequency(512, 10e6, 160) == pytest.approx(128e6)
     assert production.count_frequency(256, 10e6, 40) == pytest.approx(256e6)
+
+
+# EXPECTED CPU TIME
+
+def test_expected_run_is_ten_windows_with_their_settling():
+    # 550 ns to START, then 10 windows of 172 REF cycles at 10 MHz
+    assert production.expected_run_s(10e6, 160) == pytest.approx(172.55e-6)
+    assert production.expected_cpu_s(10e6, 160) == pytest.approx(41412)
+    assert production.expected_run_s(20e6, 160) == pytest.approx(86.3e-6)
+
+
+def test_expected_cpu_is_near_the_recorded_40_cycle_run():
+    # runs/trim/tt_fref10MHz_win40_20261221T113122Z.txt took 12659 s of CPU
+    assert production.expected_cpu_s(10e6, 40) == pytest.approx(12659, rel=0.02)
+
+
+def test_durations_are_written_in_a_readable_unit():
+    assert trim_record.duration(41412) == "11.5 h"
+    assert trim_record.duration(600) == "10 min"
+    assert trim_record.duration(59) == "59 s"
 
 
 def test_record_refuses_an_unknown_corner():
@@ -166,3 +190,99 @@ def test_changed_files_keep_the_first_letter_of_each_path():
     porcelain = " M runs/crossings/bias.txt\n?? doc/new.rst\nM  cells/powtick.spice\n?? runs/trim/tt_x.txt\n"
     assert trim_record.changed_files(porcelain) == ["runs/crossings/bias.txt", "doc/new.rst", "cells/powtick.spice"]
     assert trim_record.changed_files("") == []
+
+
+# CPU TIME OF A RUN
+
+def stat_line(name, parent, session, utime, stime, cutime, start):
+    ticks = trim_record.CLOCK_TICKS
+    return (f"4242 ({name}) R {parent} 4242 {session} 0 -1 4194304 120 0 0 0 "
+            f"{utime * ticks} {stime * ticks} {cutime * ticks} 0 20 0 1 0 {start} 1000 50 0\n")
+
+
+def test_stat_gives_own_time_only_and_survives_a_strange_name():
+    parent, session, start, cpu = trim_record.parse_stat(stat_line("ngspice (b) x", 4000, 4100, 3, 1, 500, 777))
+    assert (parent, session, start) == (4000, 4100, 777)
+    assert cpu == pytest.approx(4.0)
+
+
+def test_stat_of_this_process():
+    parent, session, _, cpu = trim_record.process_stats()[os.getpid()]
+    assert parent == os.getppid()
+    assert session == os.getsid(0)
+    assert 0 < cpu <= time.process_time() + 0.1
+
+
+# The parent stands in for signoff and the burner for ngspice in its own process
+# group. On SIGTERM the parent ends the burner and leaves without waiting for it.
+PARENT = """
+import os, signal, subprocess, sys, time
+burner = subprocess.Popen([sys.executable, "-c", sys.argv[1]], process_group=0)
+def leave(number, frame):
+    os.killpg(burner.pid, signal.SIGTERM)
+    os._exit(1)
+signal.signal(signal.SIGTERM, leave)
+print("burner", burner.pid, flush=True)
+sys.exit(burner.wait())
+"""
+BURN_UNTIL_STOPPED = "while True: pass"
+BURN_ONE_SECOND = "import time\nwhile time.process_time() < 1.0: pass"
+
+
+def start_burner(tmp_path, burner):
+    run = trim_record.Run([sys.executable, "-c", PARENT, burner], cwd=tmp_path, sample_seconds=0.2)
+    first = next(run.lines())
+    assert first.startswith("burner ")
+    return run, int(first.split()[1])
+
+
+def test_stopped_run_counts_the_cpu_of_a_process_nobody_waited_for(tmp_path):
+    run, burner = start_burner(tmp_path, BURN_UNTIL_STOPPED)
+    try:
+        deadline = time.monotonic() + 60
+        while run.tree.cpu_seconds() < 1.5:
+            assert time.monotonic() < deadline, "the burner used no CPU"
+            time.sleep(0.2)
+        run.stop(signal.SIGTERM)
+        list(run.lines())
+        assert run.wait() != 0
+    finally:
+        try:
+            os.kill(burner, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    waited = trim_record.waited_cpu_seconds() - run.waited_before
+    assert waited < 1.0
+    assert run.cpu_seconds() >= 1.5
+    assert run.stopped_by == [signal.SIGTERM]
+
+
+def test_finished_run_counts_its_waited_for_processes(tmp_path):
+    run, _ = start_burner(tmp_path, BURN_ONE_SECOND)
+    list(run.lines())
+    assert run.wait() == 0
+    assert run.cpu_seconds() == pytest.approx(1.0, abs=0.4)
+
+
+def test_record_starts_with_the_expected_cpu_and_its_path(tmp_path, monkeypatch, capsys):
+    real_run = trim_record.Run
+    monkeypatch.setattr(trim_record, "ROOT", tmp_path)
+    monkeypatch.setattr(trim_record, "RECORDS", tmp_path / "runs" / "trim")
+    monkeypatch.setattr(trim_record, "source_state", lambda: ("0" * 40, []))
+    monkeypatch.setattr(trim_record, "Run", lambda command: real_run(
+        [sys.executable, "-c", "print('a stand-in for signoff sim')"], cwd=tmp_path, sample_seconds=0.1))
+    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP)}
+    try:
+        assert trim_record.main([]) == 0
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+    first = capsys.readouterr().out.splitlines()[0]
+    assert first.startswith("make trim: about 11.5 h of CPU expected (173 us of the macro at 0.24 s per ns, the rate at tt)")
+    assert "record in runs/trim/tt_fref10MHz_win160_" in first
+    records = list((tmp_path / "runs" / "trim").glob("tt_fref10MHz_win160_*.txt"))
+    assert len(records) == 1
+    text = records[0].read_text()
+    assert "expected_cpu_s: 41412 (173 us of the macro at 0.24 s per ns, the rate at tt)" in text
+    assert "status: finished" in text
+    assert "a stand-in for signoff sim" in text

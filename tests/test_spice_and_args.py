@@ -1,7 +1,7 @@
 import pytest
 
 from powtick import spice
-from tools import check_sim_args
+from tools import check_sim_args, sim_summary
 
 
 # PRINTED FIGURES
@@ -89,3 +89,106 @@ def test_stopped_runs_take_only_the_breakpoints_own_interruptions():
         spice.check(good + "Error: no such vector\n", stops=True)
     with pytest.raises(spice.SpiceError):
         spice.check("doAnalyses: TRAN:  Timestep too small\n", stops=True)
+
+
+# MAKE SIM SUMMARY
+
+RUN = ("macro tt coarse=16.0 fine=8.0 temp=27.0: vsup=1.8, tfirst=4.1e-08, tlast=1.2e-07, idd=-0.00055612, "
+       "idd_ua=556.12, freq_mhz=255.87, clock_from=4.1e-08, clock_to=1.2e-07, idd_off=-6.01e-09, "
+       "idd_off_ua=0.00601, duty_pct=49.31, clk_freq_mhz=255.9")
+NOTE = ("Not a sign-off. Schematic of powtick_bias, powtick_cml2cmos, sky130_fd_sc_hd__dlclkp_1, "
+        "sky130_fd_sc_hd__dfxbp_1, sky130_fd_sc_hd__dfxtp_1; runs in build/sim/x/spec")
+MISSED = "row idd, missed on the schematic: 827.356 uA (at most 800) at ff coarse=22.0 fine=8.0 temp=125.0"
+MET = "row standby, met on the schematic: 4.43 uA (at most 10) at ff coarse=22.0 fine=8.0 temp=125.0"
+
+
+@pytest.fixture
+def sim_run(tmp_path):
+    """A configuration with an extracted core, and an --out folder holding one macro run on it."""
+    config = tmp_path / "sim.toml"
+    # Paths in a configuration start from the project's root unless they are absolute
+    limits = tmp_path / "limits.toml"
+    config.write_text(f'include = "{limits}"\n')
+    limits.write_text(
+        '[[cell]]\nname = "powtick_core"\nextracted = "build/extracted/powtick_core.folded.spice"\n'
+        '[[cell]]\nname = "powtick_bias"\nschematic = "cells/powtick_bias.spice"\n')
+    folder = tmp_path / "out" / "spec" / "macro" / "tt_coarse_16.0_fine_8.0_temp_27.0"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench macro\n* powtick_core, extracted by the project\n"
+                                        "* powtick_core\n.subckt powtick_core A B\n.ends\n* powtick_bias\n")
+    return str(config), tmp_path / "out"
+
+
+def summarize(sim_run, output, status=0):
+    return sim_summary.summary(output, status, *sim_run)
+
+
+def test_summary_of_known_figures(sim_run):
+    lines = summarize(sim_run, f"{RUN}\n{NOTE}\n")
+    assert lines == [
+        "make sim at tt coarse=16.0 fine=8.0 temp=27.0",
+        "  frequency        255.87 MHz",
+        "  duty cycle       49.31 %",
+        "  supply current   556.1 uA",
+        "  standby current  0.00601 uA with EN low",
+        "  netlist          powtick_core extracted (build/extracted/powtick_core.folded.spice); "
+        "powtick_bias, powtick_cml2cmos and 3 kit cells as schematic",
+    ]
+
+
+def test_a_missed_row_is_reported_not_judged(sim_run, tmp_path, capsys):
+    log = tmp_path / "sim.log"
+    log.write_text(f"{RUN}\n{MISSED}\n{MET}\n{NOTE}\n")
+    config, out = sim_run
+    assert sim_summary.main(["--status", "1", "--config", config, "--out", str(out), str(log)]) == 0
+    printed = capsys.readouterr()
+    assert "supply current   556.1 uA" in printed.out
+    assert printed.err == ""
+
+
+@pytest.mark.parametrize("output, status, message", [
+    ("macro tt: ngspice: Error: RHS invalid; see run.log\n" + NOTE, 1, "ngspice: Error"),
+    (f"{RUN}\n{MISSED}\nmacro post: clock measurement failed\n{NOTE}", 1, "clock measurement failed"),
+    (RUN.replace(", idd_off_ua=0.00601", "") + "\n" + NOTE, 0, "printed no idd_off_ua"),
+    (RUN.replace("duty_pct=49.31", "duty_pct=none") + "\n" + NOTE, 0, "macro.duty_pct was not measured"),
+    (RUN.replace("freq_mhz=255.87", "freq_mhz=nan") + "\n" + NOTE, 0, "macro.freq_mhz was not measured"),
+    (NOTE, 0, "bench macro printed no figures"),
+    ("", 1, "bench macro printed no figures"),
+    (f"{RUN}\n{RUN}\n{NOTE}", 0, "ran more than once"),
+])
+def test_a_failed_simulation_or_missing_figure_fails(sim_run, output, status, message):
+    with pytest.raises(sim_summary.SummaryError, match=message):
+        summarize(sim_run, output, status)
+
+
+def test_a_run_without_its_cells_file_fails(sim_run):
+    config, out = sim_run
+    for path in out.rglob("cells.spice"):
+        path.unlink()
+    with pytest.raises(sim_summary.SummaryError, match="netlist is not known"):
+        sim_summary.summary(f"{RUN}\n{NOTE}", 0, config, out)
+
+
+def test_failed_run_keeps_signoff_status(sim_run, tmp_path, capsys):
+    log = tmp_path / "sim.log"
+    log.write_text("SIGNOFF ERROR: cannot read signoff/powtick.toml\n")
+    config, out = sim_run
+    assert sim_summary.main(["--status", "2", "--config", config, "--out", str(out), str(log)]) == 2
+    assert "SIGNOFF ERROR" in capsys.readouterr().err
+    log.write_text(RUN.replace(", idd_ua=556.12", "") + "\n")
+    assert sim_summary.main(["--status", "0", "--config", config, "--out", str(out), str(log)]) == 1
+
+
+def test_schematic_core_is_named_as_schematic():
+    cells = "* powtick_core\n.subckt powtick_core A\n.ends\n"
+    extracted = {"powtick_core": "build/extracted/powtick_core.folded.spice"}
+    assert (sim_summary.netlist_line(cells, extracted, ["powtick_core", "powtick_bias"])
+            == "powtick_core and powtick_bias as schematic")
+
+
+def test_benches_follow_the_figures(capsys):
+    assert sim_summary.benches() == ["macro"]
+    assert sim_summary.STANDBY == ("macro", "idd_off_ua")
+    assert sim_summary.main(["--benches"]) == 0
+    assert capsys.readouterr().out == "macro\n"
+
