@@ -123,6 +123,14 @@ trim: check-trim-args layout-netlist
 check-trim-args:
 	@$(PYTHON) tools/trim_record.py --corner "$(CORNER)" --fref "$(FREF)" --win-cycles "$(WIN_CYCLES)" --check
 
+# MONTE CARLO TRIM
+# Outside CI. The trim bench with 30 mismatch samples at tt, ss and ff, each sample's
+# codes, error, duty and fine steps recorded in runs/montecarlo, failed samples too
+J ?= 6
+.PHONY: montecarlo
+montecarlo: $(CORE_GDS) $(CORE_NETLIST)
+	$(PYTHON) tools/montecarlo_record.py --corners tt,ss,ff --samples 30 --jobs $(J)
+
 # MODEL
 # The model bench's block runs at each corner, joined into the committed parameter table
 MODEL_RUNS := build/model

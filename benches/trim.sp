@@ -40,7 +40,8 @@ RF0 f0_src f0 1k
 XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 vdd clk divclk powtick
 XLOAD clk vdd 0 clk_load
 
-.tran 50p 1.5u 0 50p
+* Room for the search and the fine scan, up to 28 windows of at most 60 ns
+.tran 50p 2u 0 50p
 
 .control
 let target = 256e6
@@ -57,33 +58,31 @@ let vth = vsup/2
 
 source benches/trim_search.ngs
 
-* FINE ENDS AT THE KEPT COARSE CODE
+* EVERY FINE CODE AT THE KEPT COARSE CODE
+* Codes that the search already counted keep their own window
 let coarse = floor(best/16)
-let trial = coarse*16
-if tried[trial] = 0
-  source benches/code_window.ngs
+let fine = 0
+while fine < 16
+  let trial = coarse*16 + fine
+  if tried[trial] = 0
+    source benches/code_window.ngs
+  end
+  let fine = fine + 1
 end
-let trial = coarse*16 + 15
-if tried[trial] = 0
-  source benches/code_window.ngs
-end
-let index = coarse*16
-let fine_fast = freq[index]
-let index = coarse*16 + 15
-let fine_slow = freq[index]
 
 * DUTY AT THE KEPT CODE
 * Read from the kept code's own search window, four periods of CLK
 let clock_from = tstart[best]
 let clock_to = tstop[best]
 
-* No step is measured unless both fine ends run
-let fine_step_pct = 0
-if fine_fast > 0
-  if fine_slow > 0
-    let fine_step_pct = 100*(fine_fast - fine_slow)/15/((fine_fast + fine_slow)/2)
-  end
+* SUPPLY CURRENT AT THE KEPT CODE
+* Over the same four periods, with the clock gate and the prescaler running as in a trim
+let idd_ua = 0
+if clock_to > clock_from
+  meas tran idd_kept avg i(vdd) from=$&clock_from to=$&clock_to
+  let idd_ua = -idd_kept*1e6
 end
+
 let error_pct = 100*besterr/target
 let freq_mhz = freq[best]/1e6
 let code_coarse = coarse
@@ -92,7 +91,26 @@ echo "code_coarse = $&code_coarse"
 echo "code_fine = $&code_fine"
 echo "freq_mhz = $&freq_mhz"
 echo "error_pct = $&error_pct"
-echo "fine_step_pct = $&fine_step_pct"
+echo "idd_ua = $&idd_ua"
+
+* SINGLE FINE STEPS
+* Each step is taken against the mean of its two frequencies. A step beside a
+* code that does not run is printed as 0, which fails the row.
+let fine = 0
+while fine < 15
+  let index = coarse*16 + fine
+  let fast = freq[index]
+  let slow = freq[index + 1]
+  let fine_step_pct = 0
+  if fast > 0
+    if slow > 0
+      let fine_step_pct = 100*(fast - slow)/((fast + slow)/2)
+    end
+  end
+  echo "fine_step_pct = $&fine_step_pct"
+  let fine = fine + 1
+end
+
 echo "clock_from = $&clock_from"
 echo "clock_to = $&clock_to"
 wrdata clock.dat v(clk)

@@ -43,6 +43,11 @@ XPC1 VA VPC P1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=16 mult=16 ad=0.29 as
 XPC2 VP VPC P2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAOFF VA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPOFF VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With EN low VBN, VBC and the boost gate are held, so that the ring's tails do not drain
+* a decaying VBN for hundreds of us and nothing keeps the level it had while running
+XNOFF VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCOFF VBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGOFF BG EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CASCODE GATES
 * Both come from the reference. Taken from VP, VNC closes a local loop through the NMOS cascodes that rings
