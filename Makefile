@@ -140,7 +140,7 @@ params:
 	$(PYTHON) -m powtick.model table powtick/params.csv $(MODEL_RUNS)
 
 population:
-	$(PYTHON) -m powtick.model population --parts 2000 --seed 7
+	$(PYTHON) -m powtick.model population --parts 2000 --seed 7 $(if $(wildcard build/montecarlo/spec/trim),--sampled build/montecarlo)
 
 # HELP
 help:

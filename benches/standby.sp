@@ -19,8 +19,8 @@ REN en_src en 1k
 * The transient's own step limit is 2 us, so that the step can grow once the
 * ring has stopped. This source is tied to nothing else. Its corners every
 * 50 ps hold the bench's usual 50 ps step while the ring runs and dies out
-* (40 to 60 ns after EN falls), up to 100 ns.
-VPACE pace 0 pulse(0 1 0 50p 50p 50p 200p 500)
+* (within 20 ns of EN's fall), up to 60 ns.
+VPACE pace 0 pulse(0 1 0 50p 50p 50p 200p 300)
 RPACE pace 0 1k
 
 * CODE 16,8

@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import numbers
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -681,6 +682,44 @@ def untrimmed_spread(table, corner, parts=SPREAD_PARTS, seed=0, code=SPREAD_CODE
     return float(np.std(frequencies, ddof=1) / np.mean(frequencies))
 
 
+def sampled_spread(out_folder, code=SPREAD_CODE):
+    """{corner: (samples, sigma over mean, source)} of f at code over the trim bench's sampled runs
+    in a signoff out folder (spec/trim/<corner>_sample_<n>/run.log), from its 'trial CODE freq_mhz HZ'
+    lines. A corner with no runs is left out; a run without the line, or a garbled one, fails."""
+    folder = Path(out_folder) / "spec" / "trim"
+    if not folder.is_dir():
+        raise ModelError(f"{folder} holds no runs of the trim bench")
+    line = re.compile(rf"^trial {code} freq_mhz (\S+)\s*$", re.MULTILINE)
+    spreads = {}
+    for corner in CORNERS:
+        runs = sorted(folder.glob(f"{corner}_sample_*"))
+        if not runs:
+            continue
+        frequencies = []
+        for run in runs:
+            try:
+                text = (run / "run.log").read_text(errors="replace")
+            except OSError as error:
+                raise ModelError(f"cannot read {run / 'run.log'}: {error}") from None
+            found = line.findall(text)
+            if not found:
+                raise ModelError(f"{run / 'run.log'} counted no window at code {code}")
+            try:
+                value = float(found[0])
+            except ValueError:
+                raise ModelError(f"{run / 'run.log'}: code {code} read {found[0]!r}") from None
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"{run / 'run.log'}: code {code} did not run ({found[0]})")
+            frequencies.append(value)
+        if len(frequencies) < 3:
+            raise ModelError(f"{folder}: {len(frequencies)} runs at {corner}, a spread needs 3 or more")
+        values = np.array(frequencies)
+        spreads[corner] = (len(values), float(np.std(values, ddof=1) / np.mean(values)), str(folder))
+    if not spreads:
+        raise ModelError(f"{folder} holds no sampled runs at {', '.join(CORNERS)}")
+    return spreads
+
+
 def report_population(count, seed, table_path=PARAMS_FILE, out=sys.stdout, measured=None):
     started = time.process_time()
     table = read_table(table_path)
@@ -806,6 +845,10 @@ def main(argv=None):
                      help=f"seed of the process and mismatch draws, 0 to {SEED_MAX} (default %(default)s)")
     run.add_argument("--table", type=table_file, default=str(PARAMS_FILE),
                      help="parameter table written by make params (default powtick/params.csv)")
+    run.add_argument("--sampled", type=Path, metavar="OUT",
+                     help="signoff out folder of the trim bench's sampled runs (make montecarlo "
+                          "leaves build/montecarlo), whose spread at code 16,0 is printed beside "
+                          "the model's")
     join = commands.add_parser("table", help="join the model bench's per-corner files",
                                description="Joins the params_<corner>.csv files of the model bench's "
                                            "runs at tt, ss and ff into one parameter table.")
@@ -816,7 +859,8 @@ def main(argv=None):
 
     try:
         if args.command == "population":
-            report_population(args.parts, args.seed, args.table)
+            measured = None if args.sampled is None else sampled_spread(args.sampled)
+            report_population(args.parts, args.seed, args.table, measured=measured)
         else:
             collect(args.output, args.folders)
     except ModelError as error:

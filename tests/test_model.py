@@ -1,4 +1,5 @@
 import importlib.util
+import io
 import math
 import re
 import subprocess
@@ -678,3 +679,45 @@ def test_table_command_joins_the_corner_files(tmp_path):
     missing = run_cli("table", str(tmp_path / "other.csv"), str(tmp_path / "tt"))
     assert missing.returncode != 0
     assert "params_ss.csv" in missing.stderr
+
+
+def trim_runs(folder, frequencies, line="trial 256 freq_mhz {:.6e}"):
+    for corner, values in frequencies.items():
+        for sample, value in enumerate(values, start=1):
+            run = folder / "spec" / "trim" / f"{corner}_sample_{sample}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("trial 0 freq_mhz 3e8\n" + line.format(value) + "\ntrial 128 freq_mhz 2e8\n")
+
+
+def test_sampled_spread_of_known_runs(tmp_path):
+    trim_runs(tmp_path, {"tt": [250e6, 260e6, 255e6], "ss": [255e6, 250e6, 260e6, 255e6]})
+    spreads = model.sampled_spread(tmp_path)
+    assert set(spreads) == {"tt", "ss"}
+    assert spreads["tt"][0] == 3 and spreads["ss"][0] == 4
+    assert spreads["tt"][1] == pytest.approx(5e6 / 255e6, rel=1e-9)
+    assert spreads["ss"][1] == pytest.approx(np.std([255, 250, 260, 255], ddof=1) / 255, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", ["trial 255 freq_mhz {:.6e}", "trial 256 freq_mhz x{:.6e}",
+                                  "trial 256 freq_mhz 0"])
+def test_sampled_spread_refuses_a_run_without_the_code(tmp_path, line):
+    trim_runs(tmp_path, {"tt": [250e6, 260e6, 255e6]}, line=line)
+    with pytest.raises(model.ModelError):
+        model.sampled_spread(tmp_path)
+
+
+def test_sampled_spread_refuses_too_few_runs_or_none(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.sampled_spread(tmp_path)
+    trim_runs(tmp_path, {"ff": [250e6, 260e6]})
+    with pytest.raises(model.ModelError):
+        model.sampled_spread(tmp_path)
+
+
+def test_population_prints_the_sampled_spread_beside_the_model(table_file, tmp_path):
+    trim_runs(tmp_path, {"tt": [250e6, 260e6, 255e6]})
+    out = io.StringIO()
+    model.report_population(20, 3, table_file, out=out, measured=model.sampled_spread(tmp_path))
+    text = out.getvalue()
+    assert re.search(r"tt: model \d+\.\d+%, transistors 1\.961% over 3 samples", text)
+    assert "ss: model" in text and "transistors: no sampled runs given" in text
