@@ -12,9 +12,15 @@ from powtick import measure  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = (1, 2, 3, 4, 5)
+SAMPLES_30 = tuple(range(1, 31))
 EDGE_TEMPS = (-40, 125)
 STARTUP_COARSE = (0, 31)  # at FINE 8
 TARGET_MHZ = 256.0
+FINE_STEPS = 15  # FINE k to k+1 at the kept coarse code
+
+# Range ends: margin name, the corner where it binds, end code
+RANGE_ENDS = (("fast", "ss", 0), ("slow", "ff", 511))
+RANGE_TEMP = 27
 
 # Sweep at FINE 0 over every coarse code, then the slowest code
 SWEEP_CODES = tuple(coarse * 16 for coarse in range(32)) + (511,)
@@ -50,15 +56,23 @@ def read(path):
         raise CollectError(f"cannot read {path}: {error.strerror}") from None
 
 
-def printed(text, name, source):
-    """The number that a log printed exactly once as 'name = number'."""
+def printed_all(text, name, source, count):
+    """The numbers that a log printed as 'name = number', in order, exactly count of them."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
     values = pattern.findall(text)
-    if len(values) != 1:
-        raise CollectError(f"{source}: expected one '{name} = number' line, found {len(values)}")
-    if not re.fullmatch(NUMBER, values[0]):
-        raise CollectError(f"{source}: {name} is not a number: {values[0]!r}")
-    return float(values[0])
+    if len(values) != count:
+        expected = "one" if count == 1 else str(count)
+        raise CollectError(f"{source}: expected {expected} '{name} = number' line"
+                           f"{'s' * (count != 1)}, found {len(values)}")
+    for value in values:
+        if not re.fullmatch(NUMBER, value):
+            raise CollectError(f"{source}: {name} is not a number: {value!r}")
+    return [float(value) for value in values]
+
+
+def printed(text, name, source):
+    """The number that a log printed exactly once as 'name = number'."""
+    return printed_all(text, name, source, 1)[0]
 
 
 def hertz_to_mhz(text, source):
@@ -124,7 +138,8 @@ def run_log(folder, name="run.log"):
 # TABLES
 
 def trim_table(spec):
-    rows = []
+    """(per-sample table, [(where, corner, single fine step)]) of the trim runs."""
+    rows, steps = [], []
     for corner in CORNERS:
         for sample in SAMPLES:
             folder = spec / "trim" / f"{corner}_sample_{sample}"
@@ -138,11 +153,23 @@ def trim_table(spec):
             error = printed(text, "error_pct", source)
             if abs(abs(freq / TARGET_MHZ - 1) * 100 - error) > 0.002:
                 raise CollectError(f"{source}: error_pct {error} does not match freq_mhz {freq}")
+
+            # The bench prints 0 for a step beside a code that did not run
+            fine_steps = printed_all(text, "fine_step_pct", source, FINE_STEPS)
+            for code, step in enumerate(fine_steps):
+                if step == 0:
+                    raise CollectError(f"{source}: the step FINE {code}-{code + 1} reads 0, "
+                                       "so one of its codes did not run")
+                steps.append((f"{corner} sample {sample} FINE {code}-{code + 1}", corner, step))
+            idd = printed(text, "idd_ua", source)
+            if not idd > 0:
+                raise CollectError(f"{source}: idd_ua {idd:g} is not a supply current; "
+                                   "the kept code had no clock window")
             rows.append({"corner": corner, "sample": sample, "coarse": int(coarse), "fine": int(fine),
-                         "freq_mhz": freq, "error_pct": error,
-                         "fine_step_pct": printed(text, "fine_step_pct", source),
-                         "duty_pct": printed(post, "duty_pct", post_source)})
-    return rows
+                         "freq_mhz": freq, "error_pct": error, "fine_step_min_pct": min(fine_steps),
+                         "fine_step_max_pct": max(fine_steps),
+                         "duty_pct": printed(post, "duty_pct", post_source), "idd_ua": idd})
+    return rows, steps
 
 
 def sweep_table(spec):
@@ -252,16 +279,20 @@ def startup_tables(spec):
 
 # SUMMARY
 
-def figure_row(figure, unit, values, netlist):
-    """One summary row from [(where, corner, value)]; the extremes name where they were found."""
+def figure_row(figure, unit, values, netlist, typical_run=True):
+    """One summary row from [(where, corner, value)]; the extremes name where they were found.
+
+    A figure whose bench has no run at tt (typical_run false) leaves the tt columns empty.
+    """
     if not values:
         raise CollectError(f"{figure}: no values")
     typical = [value for _, corner, value in values if corner == "tt"]
-    if not typical:
+    if not typical and typical_run:
         raise CollectError(f"{figure}: no value at tt")
     low = min(values, key=lambda item: item[2])
     high = max(values, key=lambda item: item[2])
-    return {"figure": figure, "unit": unit, "tt_minimum": min(typical), "tt_maximum": max(typical),
+    return {"figure": figure, "unit": unit, "tt_minimum": min(typical, default=""),
+            "tt_maximum": max(typical, default=""),
             "minimum": low[2], "where_minimum": low[0], "maximum": high[2], "where_maximum": high[0],
             "values": len(values), "netlist": netlist}
 
@@ -279,15 +310,89 @@ def per_corner(spec, bench, folders, figures, netlist, log="run.log"):
     return rows
 
 
-def summary_table(spec, trim, drift, startup):
+def trim_rows(trim, steps):
+    """Summary rows of the trim table, and of every single fine step."""
+    rows = []
+    for name, unit in (("error_pct", "%"), ("freq_mhz", "MHz"), ("duty_pct", "%"), ("idd_ua", "uA")):
+        values = [(f"{row['corner']} sample {row['sample']}", row["corner"], row[name]) for row in trim]
+        rows.append(figure_row(f"trim_{name}", unit, values, EXTRACTED))
+    rows.append(figure_row("trim_fine_step_pct", "%", steps, EXTRACTED))
+    return rows
+
+
+def standby_rows(spec):
+    folders = [(f"{corner}_sample_{sample}", corner, f"{corner} sample {sample}")
+               for corner in CORNERS for sample in (SAMPLES_30 if corner == "tt" else SAMPLES)]
+    return per_corner(spec, "standby", folders, [("standby_ua", "standby_ua", "uA"),
+                                                 ("standby_settle_us", "standby_settle_us", "us")],
+                      EXTRACTED)
+
+
+def spread(numbers, source):
+    """(mean, sigma) of one corner's mismatch samples, sigma with ddof=1 as signoff takes it."""
+    if len(numbers) < 2:
+        raise CollectError(f"{source}: {len(numbers)} samples give no sigma")
+    sigma = float(np.std(numbers, ddof=1))
+    if sigma == 0:
+        raise CollectError(f"{source}: all {len(numbers)} samples read {numbers[0]:g}, "
+                           "so mismatch did not act")
+    return float(np.mean(numbers)), sigma
+
+
+def range_end_rows(spec):
+    """Each end's margin over its samples, then its mean, sigma and mean - 3 sigma."""
+    rows = []
+    for name, corner, code in RANGE_ENDS:
+        values = []
+        for sample in SAMPLES_30:
+            folder = spec / "range_end" / f"{corner}_ending_{code}_temp_{RANGE_TEMP}_sample_{sample}"
+            _, temp = run_header(folder, corner)
+            if temp != RANGE_TEMP:
+                raise CollectError(f"{folder / 'run.sp'}: runs at {temp:g} C, not {RANGE_TEMP} C")
+            text, source = run_log(folder)
+            freq = printed(text, "freq_mhz", source)
+            margin = printed(text, f"{name}_margin_pct", source)
+            if not freq > 0:
+                raise CollectError(f"{source}: freq_mhz {freq:g}, the ring did not run")
+
+            # Fast counts above 256 MHz and slow below it
+            expected = (freq / TARGET_MHZ - 1) * 100 * (1 if name == "fast" else -1)
+            if abs(margin - expected) > 0.002:
+                raise CollectError(f"{source}: {name}_margin_pct {margin} does not match "
+                                   f"freq_mhz {freq}")
+            values.append((f"{corner} sample {sample}", corner, margin))
+
+        figure = f"range_{name}_margin"
+        rows.append(figure_row(f"{figure}_pct", "%", values, EXTRACTED, typical_run=False))
+        mean, sigma = spread([value for _, _, value in values], f"{spec / 'range_end'} {figure}_pct")
+        where = f"{corner} code {code} {RANGE_TEMP} C, {len(values)} samples"
+        for statistic, value in (("mean", mean), ("sigma", sigma), ("3sigma", mean - 3 * sigma)):
+            rows.append(figure_row(f"{figure}_{statistic}_pct", "%", [(where, corner, value)],
+                                   EXTRACTED, typical_run=False))
+    return rows
+
+
+def bias_op_rows(spec):
+    """The unit current over every run, and its sigma over mean at each corner."""
+    values, spreads = [], []
+    for corner in CORNERS:
+        currents = []
+        for sample in SAMPLES_30:
+            text, source = run_log(spec / "bias_op" / f"{corner}_sample_{sample}")
+            currents.append(printed(text, "unit_ua", source))
+            values.append((f"{corner} sample {sample}", corner, currents[-1]))
+        mean, sigma = spread(currents, f"{spec / 'bias_op'} {corner} unit_ua")
+        spreads.append((f"{corner}, {len(currents)} samples", corner, sigma / abs(mean)))
+    return [figure_row("bias_unit_ua", "uA", values, SCHEMATIC),
+            figure_row("bias_spread", "", spreads, SCHEMATIC)]
+
+
+def summary_table(spec, trim, steps, drift, startup):
     rows = []
     corners = [(corner, corner, corner) for corner in CORNERS]
 
     # trim bench
-    for name, unit in (("error_pct", "%"), ("freq_mhz", "MHz"), ("fine_step_pct", "%"),
-                       ("duty_pct", "%")):
-        values = [(f"{row['corner']} sample {row['sample']}", row["corner"], row[name]) for row in trim]
-        rows.append(figure_row(f"trim_{name}", unit, values, EXTRACTED))
+    rows += trim_rows(trim, steps)
 
     # drift bench
     rows += per_corner(spec, "drift", corners, [("trim_error_pct", "trim27_error_pct", "%"),
@@ -307,18 +412,20 @@ def summary_table(spec, trim, drift, startup):
                   for (corner, temp, coarse), figure in startup.items()]
         rows.append(figure_row(name, unit, values, EXTRACTED))
 
-    # range, sweep, macro and window benches
+    # range, range end, sweep, macro, standby and window benches
     range_folders = [(f"{corner}_temp_27", corner, f"{corner} 27 C") for corner in CORNERS]
     rows += per_corner(spec, "range", range_folders, [("freq_code0_mhz", "freq_code0_mhz", "MHz"),
                                                       ("freq_code511_mhz", "freq_code511_mhz", "MHz"),
                                                       ("coarse_range", "coarse_range", "")],
                        EXTRACTED)
+    rows += range_end_rows(spec)
     rows += per_corner(spec, "sweep", corners, [("coarse_step_pct", "coarse_step_pct", "%")],
                        EXTRACTED)
     rows += per_corner(spec, "macro", corners[:1], [("idd_ua", "idd_ua", "uA"),
                                                     ("idd_off_ua", "idd_off_ua", "uA"),
                                                     ("freq_mhz", "macro_freq_mhz", "MHz")],
                        EXTRACTED)
+    rows += standby_rows(spec)
     rows += per_corner(spec, "window", corners, [("count", "window_count", "counts"),
                                                  ("model_count", "window_model_count", "counts"),
                                                  ("count_error", "window_count_error", "counts")],
@@ -343,10 +450,23 @@ def summary_table(spec, trim, drift, startup):
     rows += per_corner(spec, "cml2cmos", converter_folders,
                        [("duty_pct", "converter_duty_pct", "%"), ("idd_ua", "converter_idd_ua", "uA"),
                         ("offset_mv", "converter_offset_mv", "mV")], SCHEMATIC)
+    rows += bias_op_rows(spec)
     return rows
 
 
 # WRITING
+
+# Kept on the first line, which the plots read as the run's name
+NOTES = {
+    "summary": ". Rows range_*_margin_mean_pct, range_*_margin_sigma_pct and range_*_margin_3sigma_pct "
+               "hold the mean, the sigma (ddof 1) and the mean less 3 sigma of one end's mismatch "
+               "samples, and the last is the figure that signoff judges. bias_spread is sigma "
+               "(ddof 1) over mean of unit_ua at each corner. An empty tt column means that the "
+               "bench has no run at tt.",
+    "trim": ". fine_step_min_pct and fine_step_max_pct are the least and greatest of the 15 single "
+            "fine steps at the kept coarse code.",
+}
+
 
 def write_table(path, rows, comment):
     with open(path, "w", newline="") as handle:
@@ -363,11 +483,11 @@ def collect(build, out, commit):
     if not spec.is_dir():
         raise CollectError(f"{spec} is not a folder; give a signoff build folder such as "
                            "build/signoff/powtick")
-    trim = trim_table(spec)
+    trim, steps = trim_table(spec)
     sweep = sweep_table(spec)
     drift = drift_table(spec)
     startup, startup_figures = startup_tables(spec)
-    summary = summary_table(spec, trim, drift, startup_figures)
+    summary = summary_table(spec, trim, steps, drift, startup_figures)
 
     # Everything is read before anything is written
     out = Path(out)
@@ -376,7 +496,7 @@ def collect(build, out, commit):
     comment = f"generated by tools/collect_results.py from the .ci/run of commit {commit} ({command})"
     tables = {"trim": trim, "sweep": sweep, "drift": drift, "startup": startup, "summary": summary}
     for name, rows in tables.items():
-        write_table(out / f"{name}.csv", rows, comment)
+        write_table(out / f"{name}.csv", rows, comment + NOTES.get(name, ""))
     return tables
 
 
