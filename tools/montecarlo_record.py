@@ -1,11 +1,9 @@
 """Runs the trim bench over mismatch samples and records every sample under runs/montecarlo, failed ones too."""
 
 import argparse
-import datetime
 import math
 import os
 import re
-import resource
 import signal
 import subprocess
 import sys
@@ -13,6 +11,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import records  # noqa: E402
+
 RECORDS = ROOT / "runs" / "montecarlo"
 BENCH = "trim"
 HEADER = "Monte Carlo trim record, written by tools/montecarlo_record.py (make montecarlo)"
@@ -212,26 +214,13 @@ def record_lines(out, corners, count, config, output):
 
 # RUNNING
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
 def changed_files(porcelain):
-    """Paths from git status --porcelain, without the records. Each line is XY, a space and the path."""
-    paths = [line[3:] for line in porcelain.splitlines() if line.strip()]
-    return [path for path in paths if not path.startswith("runs/montecarlo/")]
+    return records.changed_files(porcelain, "runs/montecarlo/")
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def now():
-    return datetime.datetime.now(datetime.timezone.utc)
+git = records.git
+cpu_seconds = records.waited_cpu_seconds
+now = records.now
 
 
 def arguments(argv):

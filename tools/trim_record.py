@@ -1,9 +1,7 @@
 """Runs the production trim at one corner and records it under runs/trim, failed runs too."""
 
 import argparse
-import datetime
 import os
-import resource
 import signal
 import subprocess
 import sys
@@ -13,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tools import records  # noqa: E402
 from powtick.production import CORNERS, CPU_S_PER_NS, TRIM_LINE, expected_cpu_s, expected_run_s, settings  # noqa: E402
 
 CONFIG = "runs/trim/trim.toml"
@@ -30,17 +29,8 @@ def checked(corner, fref, win_cycles):
     return settings(fref, win_cycles)
 
 
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
 def changed_files(porcelain):
-    """Paths from git status --porcelain, without the records. Each line is XY, a space and the path."""
-    paths = [line[3:] for line in porcelain.splitlines() if line.strip()]
-    return [path for path in paths if not path.startswith("runs/trim/")]
+    return records.changed_files(porcelain, "runs/trim/")
 
 
 def source_state():
@@ -48,13 +38,9 @@ def source_state():
     return git("rev-parse", "HEAD").strip(), changed_files(git("status", "--porcelain"))
 
 
-def now():
-    return datetime.datetime.now(datetime.timezone.utc)
-
-
-def waited_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+git = records.git
+now = records.now
+waited_cpu_seconds = records.waited_cpu_seconds
 
 
 def duration(seconds):
