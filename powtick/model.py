@@ -735,7 +735,8 @@ def report_population(count, seed, table_path=PARAMS_FILE, out=sys.stdout, measu
     drifts = np.array([outcome.drift_pct for outcome in outcomes])
 
     print(f"population of {count} parts, seed {seed}, table {table_path}", file=out)
-    print("process drawn evenly between ss and ff, mismatch of steer units, bank units and loads "
+    print("process drawn evenly between ss and ff, mismatch of steer units, bank units, loads and "
+          "the bias current common to every unit "
           "from the sampled block runs; trim at 27 C and 1.8 V with the search and window "
           f"quantization ({WIN_CYCLES} cycles of {F_REF_HZ / 1e6:g} MHz, target {TARGET_COUNT})",
           file=out)
