@@ -17,6 +17,10 @@ VTAIL2 tail2 0 {vdd-0.3}
 XT1 0 0 0 0 0 vbn vbc tail1 tail1 vdd 0 powtick_steer
 XT2 0 0 0 0 0 vbn vbc tail2 tail2 vdd 0 powtick_steer
 
+* The multiplier has a zero-current state, so Newton starts near the running one: without
+* these guesses one sample in 90 found its operating point only by ngspice's transient fallback
+.nodeset v(xdut.va)=0.55 v(xdut.xcore.vp)={vdd-1.3} v(vbn)=0.88
+
 .control
 op
 * 168 unit sources a stage

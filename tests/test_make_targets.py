@@ -42,7 +42,10 @@ def tree(tmp_path):
 
 
 def make(tree, *args):
-    return subprocess.run(["make", *args], cwd=tree, capture_output=True, text=True, timeout=120)
+    # Run as a user would, not as a sub-make of make test, whose flags would add directory lines
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")}
+    return subprocess.run(["make", *args], cwd=tree, capture_output=True, text=True, timeout=120, env=env)
 
 
 def planned(tree, target):
