@@ -374,8 +374,8 @@ Review of the third revision
      - Only the copies that set the ring's current are large. The boost and
        cascode-gate copies are l = 2 um devices of the unit's W/L, and the
        kicker was widened to charge the 16 pF on VA within about 0.2 us.
-     - bias_start (0.60 to 1.09 us in a development run) and startup rows at
-       every corner and both temperatures. Run in CI.
+     - bias_start (0.58 to 1.10 us) and startup (0.45 to 1.05 us) rows at
+       every corner and both temperatures, CI 0ee3c4c. Run in CI.
    * - 31
      - With the kit's MIM mismatch the 7-to-8 step spreads about 19% at
        3 sigma over four banks, so every step fits 0.4 to 0.8% only for a tt

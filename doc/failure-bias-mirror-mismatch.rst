@@ -34,6 +34,13 @@ l = 2 um) took a microsecond to charge the 16 pF on VA. A kicker of
 w = 2 um, l = 0.5 um and boost copies of l = 2 um brought it to 0.60 to
 1.09 us.
 
-With the fix the spread is 0.77% at tt, 0.95% at ss and 0.62% at ff (bias_op
-bench, 30 samples each, development runs), against the bias_spread row's 1.5%.
-The unit current moved by less than 3% at each corner.
+A kicker three times wider again released HOLD about 0.1 us earlier at ss and
+-40 C, but its overshoot made the unit current settle later at ff (1.00 us
+against 0.73 us at -40 C), so it was not kept.
+
+With the fix the spread was 0.77% at tt, 0.95% at ss and 0.62% at ff in
+development runs (bias_op bench, 30 samples each). The devices that hold the
+bias's nodes with EN low (doc/failure-standby-floating-nodes.rst) move every
+later draw of the same seeds, and CI 0ee3c4c gave 0.99%, 1.17% and 0.83%,
+against the bias_spread row's 1.5%. The unit current moved by less than 3% at
+each corner.

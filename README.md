@@ -31,76 +31,85 @@ material, so that it scales as T/R and the latch's gm_L R_L holds over temperatu
 
 ## Results
 
-The benches of the whole macro (trim, drift, startup, macro, range, sweep, window and the model
-bench's transistor run) run on the extracted core (see Drawn core), with the bias, converter and kit
-cells as schematic. The loopgain, lock-up, bias and cml2cmos benches run their blocks from the
-schematic. The last column of each table says which. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high
-resistor and capacitor corners, ff is 1.98 V and 125 C with low ones. The figures below were printed
-by `.ci/run` of commit 37926d2 on a clean clone with an empty HOME ("CI 37926d2"), which ended with
-SIGNOFF OPEN for the macro (every failure on the pending list) and SIGNOFF PASS for the core. The
-`.ci/run` of commit 4daf443 ("CI 4daf443"), which added the model, logic and flow benches, ended with
-SIGNOFF PASS for both configurations and printed the same figures for every row of the first table
-but the window row, which now counts against the error model (second table).
+The benches of the whole macro (trim, drift, startup, macro, range, range_end, standby, sweep,
+window and the model bench's transistor run) run on the extracted core (see Drawn core), with the
+bias, converter and kit cells as schematic. The loopgain, lock-up, bias, bias_op and cml2cmos benches
+run their blocks from the schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high resistor
+and capacitor corners, and ff is 1.98 V and 125 C with low ones. Every figure below was printed by
+`.ci/run` of commit 0ee3c4c on a clean clone with an empty HOME ("CI 0ee3c4c"), which ended with
+SIGNOFF OPEN for the macro, its one failing row (fine_step) on the pending list, and SIGNOFF PASS for
+the drawn core.
 
-| Figure | tt | ss | ff | Limit | Run, netlist |
+| Figure | tt | ss | ff | Limit | Netlist |
 |---|---|---|---|---|---|
-| Frequency error after trim, 5 mismatch samples (%) | 0.12 to 0.17 | 0.02 to 0.41 | 0.03 to 0.25 | 0.5 | CI 37926d2, extracted |
-| Trimmed code (coarse), 5 samples | 13 to 15 | 1 to 5 | 22 to 23 | | CI 37926d2, extracted |
-| Duty cycle at CLK at the trimmed code, 5 samples (%) | 48.9 to 50.7 | 48.2 to 50.7 | 49.2 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | CI 37926d2, extracted |
-| Fine step at the trimmed coarse code, 5 samples (%) | 0.56 to 0.58 | 0.63 to 0.65 | 0.47 to 0.50 | 0.4 to 0.8 | CI 37926d2, extracted |
-| Error of the 27 C, 1.8 V trim (%) | 0.04 | 0.26 | 0.16 | 0.5 | CI 37926d2, extracted |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.85 | 3.67 | 4.17 | 8 (stretch 4) | CI 37926d2, extracted |
-| Supply current at code 16,8, logic idle (uA); with EN low | 556; 0.006 | | | 800 | CI 37926d2, extracted |
-| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.45 to 0.52 | 0.53 to 0.65 | 0.37 to 0.42 | 2 | CI 37926d2, extracted |
-| Window count error against the core's own frequency at code 16,8 (counts) | 0.02 (94 counts) | 0.84 (76 counts) | 0.35 (114 counts) | 2 | CI 37926d2, extracted |
-| gm_L R_L at coarse codes 0, 16 and 31 | 1.45, 1.79, 2.10 | 1.36, 1.67, 1.96 | 1.46, 1.80, 2.12 | 1.3 at code 0 (own row) | CI 37926d2, schematic |
-| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 334.4 and 157.6 | 273.8 and 127.3 | 417.8 and 201.4 | | CI 37926d2, extracted |
-| Coarse range at 27 C; largest coarse step (%) | 2.12; 2.82 | 2.15; 2.91 | 2.07; 2.81 | 1.9; 4.5 (own rows) | CI 37926d2, extracted |
-| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | CI 37926d2, schematic |
-| Bias start-up (us); loop gain; bias current (uA) | 0.27 to 0.36; 0.35; 37 to 45 | 0.41 to 0.43; 0.35; 35 to 42 | 0.32 to 0.38; 0.35; 40 to 49 | 2; 0.8 | CI 37926d2, schematic |
-| Converter alone: duty over 5 samples (%); current (uA); input offset (mV) | 49.9 to 50.3; 123 to 127; -7.8 to 3.6 | 49.3 to 50.0; 85 to 87; -7.9 to 3.6 | 50.1 to 50.4; 199 to 202; -7.6 to 3.9 | own rows | CI 37926d2, schematic |
+| Frequency error after trim, 5 mismatch samples (%) | 0.10 to 0.39 | 0.03 to 0.33 | 0.04 to 0.17 | 0.5 | extracted |
+| Trimmed code (coarse), 5 samples | 14 | 3 to 4 | 22 to 23 | | extracted |
+| Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.7 to 50.3 | 49.1 to 51.0 | 49.9 to 50.5 | 47 to 53 (stretch 48.5 to 51.5) | extracted |
+| Single fine steps at the trimmed coarse code, 5 samples (%) | 0.31 to 0.87 | 0.40 to 0.88 | 0.22 to 0.80 | 0.4 to 0.8, pending | extracted |
+| Error of the 27 C, 1.8 V trim (%) | 0.18 | 0.07 | 0.24 | 0.5 | extracted |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.43 | 3.53 | 3.72 | 8 (stretch 4) | extracted |
+| Supply current at code 16,8, logic idle (uA) | 579 | | | 800 | extracted |
+| Supply current with EN low, settled, 30 samples at tt and 5 at ss and ff (uA) | 0.0043 to 0.0052 | 0.0013 | 3.4 to 4.0 | 0.1 at tt (own row) | extracted |
+| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.55 to 0.88 | 0.64 to 1.05 | 0.45 to 0.76 | 2 | extracted |
+| Window count error against the model's count at code 16,8 (counts) | 0.52 (94 counts) | 0.05 (78 counts) | 0.02 (115 counts) | 2 | extracted, logic in Icarus |
+| Model against transistors at the model's trimmed code (%) | 0.004 (code 13,5) | 0.07 (code 0,11) | 0.08 (code 23,1) | 1 | model and extracted |
+| Period jitter, an estimate from .noise (ps) | 7.01 | 6.56 | 7.76 | printed only | model |
+| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 337.6 and 157.7 | 278.9 and 128.7 | 419.0 and 201.5 | | extracted |
+| Coarse range at 27 C; largest coarse step (%) | 2.14; 2.83 | 2.17; 2.75 | 2.08; 2.88 | 1.9; 4.5 (own rows) | extracted |
+| Range end against 256 MHz at 27 C, mean less 3 sigma of 30 samples (%) | | 7.05 above (code 0,0) | 19.70 below (code 31,15) | 3 (own rows) | extracted |
+| Ring current's sigma over mean, 30 samples (%) | 0.99 | 1.17 | 0.83 | 1.5 (own row) | schematic |
+| gm_L R_L at coarse codes 0, 16 and 31 | 1.48, 1.83, 2.15 | 1.38, 1.70, 1.99 | 1.49, 1.85, 2.17 | 1.3 at code 0 (own row) | schematic |
+| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | schematic |
+| Bias start-up (us); loop gain; bias current with the reference (uA) | 0.76 to 0.92; 0.29; 47 to 59 | 0.88 to 1.10; 0.29; 44 to 55 | 0.58 to 0.73; 0.29; 51 to 66 | 2; 0.8 | schematic |
+| Converter alone: duty over 5 samples (%); current (uA) | 49.8 to 50.4; 124 to 128 | 49.6 to 50.8; 86 to 88 | 50.1 to 50.5; 197 to 203 | 48.5 to 51.5; 130 at tt (own rows) | schematic |
+| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.89; 0; 0 | | | 1; 0; 0 | RTL |
+| Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | RTL |
 
-| Figure | tt | ss | ff | Limit | Run, netlist |
-|---|---|---|---|---|---|
-| Model against transistors at the model's trimmed code (%) | 0.13 (code 12,7) | 0.11 (code 0,9) | 0.06 (code 22,4) | 1 | CI 4daf443, model and extracted |
-| Period jitter, an estimate from .noise (ps) | 6.96 | 6.70 | 7.60 | printed only | CI 4daf443, model |
-| Window count error against the model's count at code 16,8 (counts) | 0.07 | 0.85 | 0.32 | 2 | CI 4daf443, extracted, against the model |
-| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.76; 0; 0 | | | 1; 0; 0 | CI 4daf443, RTL |
-| Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | CI 4daf443, RTL |
+The 30-sample trim run of `make montecarlo` (runs/montecarlo/20261221T192833Z.txt, commit 396465b,
+12522 s of CPU) met the trim error and duty limits in every sample: error 0.03 to 0.39% at tt, 0.02
+to 0.41% at ss and 0.001 to 0.39% at ff, duty 48.58 to 51.27%, 48.06 to 51.61% and 48.77 to
+51.14%. Its single fine steps ran from -0.21 to 1.32%, which the bank's redesign is to bring into
+0.4 to 0.8%.
 
-What these numbers say about the plan:
 
-- The beta-multiplier bias holds gm_L R_L at code 0 between 1.36 (ss, -40 C) and 1.46 (ff, 125 C),
-  against 0.76 to 1.32 with the fixed tail of the first circuit, so the ring runs at every code and
-  corner. The subtracted share went back to 2/17 and two units moved to the latch's fixed group,
-  because 4/17 left 1.27 at ss (doc/attempts.rst).
-- No static lock-up was found up to a latch share of 0.667 at tt and ff, so the share window runs
-  from 0.375 to 0.560. The coarse range is 2.07 to 2.15 at 27 C, and 256 MHz falls at coarse 13 to
-  15 at tt, in the lower half of the codes.
-- The subtracted share moved the cold drift points only. The hot point is set mostly by the load
-  resistors' tempco.
-- The AC-coupled, self-biased converter holds its own duty within 0.8% of 50% with mismatch. At CLK
-  the worst sample is 48.16% (ss, sample 3), which misses the stretch limit.
-- The stretch limit of 4% on drift is missed at ff by 0.17.
+## Setting up
+
+On a fresh machine of the chip image, from the project's root:
+
+```
+bash .ci/run                              # installs what is missing, then passes the tests (make test)
+make sim CORNER=tt TEMP=27 CODE=16,8      # the whole macro at one corner, temperature and code
+```
+
+`make sim` draws and extracts the core first when build/ does not hold it yet. Drawing needs
+`PYTHON_EXE`, a Python with the klayout module (`/opt/eda/bin/python3` on the chip image, which
+`.ci/run` sets when it is unset). CORNER is tt, ss or ff, TEMP is -40 to 125 (C), and CODE is
+COARSE,FINE with COARSE from 0 to 31 and FINE from 0 to 15. Anything else stops with the reason
+before any simulation. `make sim` prints the frequency in MHz, the duty cycle in %, the supply and
+standby currents in uA and the netlist that it used, and fails only when the simulation fails; the
+800 uA limit holds at tt alone, so it judges no row. `make help` lists the targets.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt TEMP=27 CODE=16,8` | Whole macro in ngspice at one corner, temperature and code (coarse,fine), logic idle. Prints frequency, duty cycle and supply current. A bad corner, temperature or code stops with an error before any simulation. |
+| `make sim CORNER=tt TEMP=27 CODE=16,8` | Whole macro in ngspice at one corner, temperature and code (coarse,fine), logic idle. Prints frequency, duty cycle, supply and standby current and the netlist used. |
 | `make test` | Draws and extracts the core, runs `signoff run` whole on `signoff/powtick.toml` and, beside it, on `signoff/powtick_core.toml` and the project's tests (`pytest`); it fails when any of the three fails. This is the test command that CI runs. |
 | `make sweep CORNER=tt` | Coarse sweep at FINE 0 and 15 at one corner. |
 | `make layout` | Draws, extracts and folds the core, then runs its own sign-off configuration. |
-| `make trim FREF=10e6` | Production trim: the search logic in d_cosim trims the whole macro on transistors at one corner (CORNER, tt by default) with 160-cycle windows (WIN_CYCLES), then prints the codes to fuse and the frequency that they give. Each run, failed or stopped runs too, leaves its record in runs/trim. Hours of CPU (see Production trim). |
+| `make trim FREF=10e6` | Production trim: the search logic in d_cosim trims the whole macro on transistors at one corner (CORNER, tt by default) with 160-cycle windows (WIN_CYCLES), then prints the codes to fuse and the frequency that they give. It prints its expected CPU time and its record's path when it starts, and every run, failed or stopped runs too, leaves its record in runs/trim. Hours of CPU (see Production trim). |
+| `make montecarlo` | The trim bench with 30 mismatch samples at tt, ss and ff (J jobs, 6 by default), every sample recorded in runs/montecarlo. |
 | `make params`, `make population` | The model's parameter table from the model bench at tt, ss and ff, and the population of 2000 parts (see Error model). |
 | `make fine-sweep` | Every fine code at coarse 6, 14 and 25 at tt, ss and ff, recorded in runs/fine/fine_sweep.txt. |
 | `make crossings` | The blocks' shortest benches at the crossings of process, supply, temperature and passives, recorded in runs/crossings (doc/crossings.rst). |
+| `make help` | Lists the targets. |
 
 The project needs these tools, which the machine image provides:
 
 - `signoff`, the sign-off command. It judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (`signoff/pending`).
 - ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng.so`), and Icarus Verilog 13.
-- Python 3 with numpy, and pytest for the tests (`.ci/run` installs pytest). The datasheet's plots use matplotlib, outside CI.
+- KLayout's Python module in the image's EDA Python (`PYTHON_EXE`), for the drawing.
+- Python 3 with numpy, and pytest for the tests (`.ci/run` installs both where they are missing). The datasheet's plots use matplotlib, outside CI.
 
 ## Datasheet
 
@@ -109,16 +118,15 @@ conditions, electrical figures with their minimum, typical and maximum over the 
 procedure, supply current and area, each figure naming the run that printed it and whether it comes
 from the extracted core or the schematic. Its tables in doc/data are written by
 `python3 tools/collect_results.py --commit COMMIT build/signoff/powtick doc/data` from a finished
-`signoff run`, and its plots in doc/plots by `python3 tools/plots.py doc/data doc/plots`. The figures
-now come from CI 37926d2, and the datasheet lists what is not yet available.
+`signoff run`, and its plots in doc/plots by `python3 tools/plots.py doc/data doc/plots`.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | powtick_stage | cells/powtick_stage.spice | Input pair (W = 30 um, L = 0.25 um), cross-coupled pair (W = 64 um, L = 0.25 um), 1.82 kOhm res_high_po loads, start-up hold device |
-| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.18 uA: 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
-| powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 8 / R_B), output scaled up and less 2/17 of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
+| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.20 uA: 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
+| powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 16 / R_B, 8.9 uA at tt) whose copies into the ring are sized for matching, output less a flat share of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
 | powtick_capbank | cells/powtick_capbank.spice | 42 fixed and 15 switched MIM units of 1.1 um with bottom-plate NMOS switches |
 | powtick_core | cells/powtick_core.spice, drawn by layout/powtick_core.py | Two stages with crossed feedback, two steering blocks, four banks; VBN, VBC and HOLD come from the bias |
 | powtick_cml2cmos | cells/powtick_cml2cmos.spice | NMOS pair with resistor loads, AC coupling into self-biased inverters, latch, CLK buffer, EN park |
@@ -127,8 +135,8 @@ now come from CI 37926d2, and the datasheet lists what is not yet available.
 
 The SPICE view of `powtick` holds the analog blocks and the kit cells of the clock path. Its ports are
 VDD, VSS, IREF, EN, COARSE (C4 to C0), FINE (F3 to F0), GATE (the logic's busy, which opens the clock
-gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws 0.006 uA at
-tt and 27 C (macro bench, CI 37926d2).
+gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws 4.3 to 5.2 nA at tt once it has settled, 13.7 us after EN falls (standby
+bench, 30 samples, CI 0ee3c4c).
 
 ## Drawn core
 
@@ -157,7 +165,7 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 
 | Bench | Deck | Rows |
 |---|---|---|
-| trim | benches/trim.sp, search in benches/trim_search.ngs | trim_error, duty, fine_step |
+| trim | benches/trim.sp, search in benches/trim_search.ngs | trim_error, duty, fine_step (every single step at the kept coarse code); prints the supply current at the kept code |
 | drift | benches/drift.sp | trim27_error, drift |
 | startup | benches/startup.sp, early end in benches/startup_steady.ngs | startup |
 | macro | benches/macro.sp | idd, and `make sim` |
@@ -166,6 +174,9 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 | loopgain | benches/loopgain.sp | latch_start, nolatch_stable (own rows) |
 | lockup | benches/lockup.sp | lockup_margin (own row) |
 | range | benches/range.sp | coarse_range at 27 C (own row) |
+| range_end | benches/range_end.sp | range_fast_end at ss and range_slow_end at ff, 3 sigma of 30 samples (own rows) |
+| bias_op | benches/bias_op.sp | bias_spread, sigma over mean of the ring's unit current, 30 samples (own row) |
+| standby | benches/standby.sp | standby at tt with 30 samples, standby_corners at ss and ff with 5 (own rows) |
 | sweep | benches/sweep.sp | coarse_step (own row) |
 | cml2cmos | benches/cml2cmos.sp | converter_headroom, converter_duty, converter_offset, converter_idd, converter_disabled (own rows) |
 | model | benches/model.py, equations in powtick/model.py | model, jitter (an estimate from .noise) |
@@ -173,6 +184,7 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 | flow | benches/flow.py, flow/ | flow_setup, flow_hold, flow_route |
 | production_trim, outside CI (`make trim`) | benches/production_trim.py, benches/trim_cosim.sv, runs/trim/trim.toml | none, recorded in runs/trim |
 | fine_sweep, outside CI (`make fine-sweep`) | benches/fine_sweep.sp, runs/fine/fine.toml | none, recorded in runs/fine |
+| montecarlo, outside CI (`make montecarlo`) | the trim bench with 30 samples at tt, ss and ff, tools/montecarlo_record.py | none, recorded in runs/montecarlo |
 
 Codes are changed with `alter` while one transient is stopped and resumed, so the ring keeps running
 between trials. The trim, drift, range, sweep, macro and window benches start the ring from a held
@@ -182,21 +194,6 @@ goes through the start-up hold. It ends at 0.85, 1.0 or 1.4 us when CLK is alrea
 starts reads as the run's length. The lock-up ladder starts five copies of the ring at code 31 plus 0
 to 20 of the 168 units moved to the latch, each from a latched state, and reports the largest share
 up to which every ring still runs.
-
-In the window bench, the counter, window and synchronisers run in ngspice through d_cosim with Icarus,
-and the clock gate and prescaler run as transistors inside the macro. The model's count comes from the
-error model's nominal part of the corner (powtick/params.csv) at the corner's temperature and supply
-and the window's code 16,8. When ngspice rejects an analog step
-after Icarus has already advanced, the shim prints "Error: time reversal (...) in Icarus Shim VPI!"
-and the run goes on with the logic at most that step (a few ps) ahead. The bench counts these lines
-and prints them as `shim_time_reversals`; any other error line still voids the run.
-
-ngspice lowers its truncation-error tolerance trtol from 7 to 1 when a circuit holds XSPICE devices,
-which the bridges and d_cosim are. The window and production trim decks set `xtrtol=7`, the value
-that every other bench runs with, in powtick/macro.py. In development runs at tt (not kept) the
-window took 329 s against 600 s and counted the same 94, with its divided clock 0.011% apart. Every
-bench keeps a 50 ps step limit: a 600 ns run of the macro with the schematic core moved by 0.013%
-at half that step and by -0.21% at four times it.
 
 The logic bench runs powtick_trim in Icarus. Its testbench stands in for the analog side: for the
 code that the logic presents, it drives the divided clock at f(code)/4 from a table of 512
@@ -221,58 +218,31 @@ edges and current as eight kit cells.
 answers in about one minute at one corner (56 s of CPU at tt on a circuit of this work, against 7.5
 minutes when it started from EN low).
 
-## CI time
-
-`.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
-the drawn core is drawn, extracted and folded, then `signoff run` on both configurations and the
-project's tests run side by side. The table gives the wall time of each run in two `.ci/run`s on a
-clean clone, where signoff ran at most eight single-threaded runs at once on 8 cores, so each is
-close to that run's CPU time. In CI 4daf443 nothing else ran on the machine. CI dc6866b, the first
-with `xtrtol=7` in the window bench, ran beside one production trim (one more single-threaded
-process).
-
-| Bench | Runs | Minutes per run, CI 4daf443 | Minutes per run, CI dc6866b | Minutes in all, CI dc6866b |
-|---|---|---|---|---|
-| window | 3 | 10.6 to 15.3 | 13.3 to 14.6 | 42 |
-| trim | 15 (3 corners, 5 samples) | 1.9 to 3.1 | 2.9 to 4.2 | 53 |
-| startup | 6 (3 corners, 2 temperatures) | 4.2 to 5.4 | 7.7 to 9.2 | 52 |
-| model | 3 | 5.0 to 6.0 | 8.0 to 9.3 | 26 |
-| drift | 3 | 4.9 to 5.5 | 8.9 to 9.4 | 27 |
-| cml2cmos | 18 | 0.7 to 1.1 | 0.8 to 1.3 | 20 |
-| sweep (FINE 0) | 3 | 3.2 to 3.8 | 5.0 to 5.7 | 16 |
-| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.2 to 0.4 | 0.4 to 0.5 | 13 |
-| flow (up to 4 cores) | 1 | 5.9 | 8.2 | 8 |
-| bias, range, macro, loopgain, logic | 14 | under 0.8 | under 1.5 | 11 |
-
-CI 4daf443 took 34 minutes: 26 for the rows and 8 for the faults, about 190 CPU-minutes for the
-rows and 20 for the planted faults. CI dc6866b took 46 minutes: 34 for the rows and 12 for the
-faults. Its benches that simulate the same as in 4daf443 (trim, drift, startup, model, sweep) ran
-1.4 to 1.8 times as long, so the machine gave each run less in that run, beyond the one extra
-process. The window bench ran 0.95 to 1.25 times as long, which is the share that `xtrtol=7` took
-off it. Neither run is at or under the 30-minute aim. The benches that set the wall
-time are the window bench, which signoff starts only after the trim, drift, startup, bias and macro
-rows because it starts benches in the order of the locked rows, and then the planted fault
-steer_bits_swapped, which redraws and extracts the core and reruns the model bench at the three
-corners. The `.ci/run` of commit d7b3298 took 39 minutes and that of 872ec4c 38 minutes, with the
-benches of 4daf443.
-
 ## Error model
 
 powtick/model.py computes f = 1/(4 t_d) with t_d = R_L C_node g(alpha) for each stage, where alpha =
 (63 + COARSE)/168 is the latch share, g(alpha) is an order-4 fit of the stage's normalised delay,
 C_node holds the fixed MIM with the parasitics and the switched units with their measured bend,
 R_L carries the kit's res_high_po tc1 and tc2, and a bias term and a supply term give the drift. The
-model bench fits these at each corner from runs of the extracted core with its bias and converter
-load (coarse 0, 6, 12, 18, 25 and 31 at FINE 0, FINE 0, 8 and 15 at coarse 6 and 25, fresh runs at
-the other temperatures and supplies, a sampled run of 24 copies of each block for the mismatch
-spread, and the stage's `.noise`), then runs the whole macro at the model's trimmed code and prints
-the agreement. `make params` writes the same fits at tt, ss and ff into powtick/params.csv, which the
-population and the window bench read. `python3 -m powtick.model population --parts 2000 --seed 7`
-(`make population`) draws process between the corners and mismatch from the sampled spreads, runs
-the search with window quantization and prints the post-trim yield. In CI 4daf443 the agreement was
-0.13% at tt, 0.11% at ss and 0.06% at ff, and the jitter estimate 6.7 to 7.6 ps. In a development
-run the population of 2000 parts took 2.8 s of CPU, with every part within 0.5% after trim (worst
-0.45%) and within 8% of drift (worst 4.09%).
+bias term raises f as the tail current to a fitted gain exponent, and the same exponent carries the
+bias's own mismatch, a current factor common to every unit of a part. The model bench fits these at
+each corner from runs of the extracted core with its bias and converter load (coarse 0, 6, 12, 18,
+25 and 31 at FINE 0, FINE 0, 8 and 15 at coarse 6 and 25, fresh runs at the other temperatures and
+supplies, a sampled run of 24 copies of the steering, the load and the bank, 24 sampled runs of the
+bias into the ring's unit sources, and the stage's `.noise`), then runs the whole macro at the
+model's trimmed code and prints the agreement. `make params` writes the same fits at tt, ss and ff
+into powtick/params.csv, which the population and the window bench read.
+`python3 -m powtick.model population --parts 2000 --seed 7` (`make population`) draws process
+between the corners and mismatch from the sampled spreads, runs the search with window
+quantization and prints the post-trim yield. It also prints each corner's untrimmed spread at code
+16,0, and with `--sampled build/montecarlo` (which `make population` adds once `make montecarlo`
+has run) the transistors' spread at the same code from the sampled trim runs beside it.
+
+In CI 0ee3c4c the agreement was 0.004% at tt, 0.07% at ss and 0.08% at ff, and the jitter estimate
+6.6 to 7.8 ps. The population of 2000 parts (runs/montecarlo/population_20261221.txt, 3.2 s of CPU)
+had every part within 0.5% after trim (worst 0.48%) and within 8% of drift (worst 4.41%). Its
+untrimmed spread at code 16,0 is 1.01% at tt, 0.82% at ss and 0.83% at ff, against 0.60%, 0.66% and
+0.56% over the 30 samples of the trim record, so the model draws the wider mismatch of the two.
 
 ## Production trim
 
@@ -294,17 +264,10 @@ EN high rather than through the start-up hold.
 
 The run costs about 0.24 s of CPU for each ns of the macro. A search of 10 windows of 160 cycles
 (about 17.2 us each with the settling and the synchronisers) is about 173 us, so about 11 hours of
-CPU, which is longer than a working session on this machine. Two runs at the default settings were
-stopped:
-
-- runs/trim/tt_fref10MHz_win160_20261221T113253Z.txt: ended after 15 minutes, before its first
-  window, to flush the logic's lines as they are printed (a stopped run had lost them).
-- runs/trim/tt_fref10MHz_win160_20261221T114811Z.txt: ended after its first window (5427 s of CPU),
-  when the CI run of the last commit had to start. That window counted 992 at code 256 (coarse 16,
-  FINE 0) at 17.7 us, 248.0 MHz, against 990.6 (247.66 MHz) from the model's tt part.
-
-Both were ended by stopping their ngspice process, so the records say "failed" with "ngspice exited
--15".
+CPU, which is longer than a working session on this machine. `make trim` prints that estimate and the
+record's path when it starts, and a stopped run's record counts the CPU time of every process under
+it. No run at 160 cycles has finished (the two stopped ones are in doc/development.rst), and the
+runs above were made on the bias before its matching.
 
 One whole run used 40-cycle windows (`make trim FREF=10e6 WIN_CYCLES=40`, TARGET 256,
 runs/trim/tt_fref10MHz_win40_20261221T113122Z.txt, commit cb5a99c). It took 12659 s of CPU for
@@ -315,24 +278,57 @@ ran at 257.69 MHz, 0.66% above 256 MHz. With 40 cycles one count is 0.39% of the
 window cannot resolve the 0.5% row. The 160-cycle default is there for that reason: there a count is
 0.1%, and the model's tt part puts codes 224 and 225 at 1031 and 1023 counts, against 1024.
 
+## CI time
+
+`.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
+the core is drawn, extracted and folded, then `signoff run` on both configurations and the project's
+tests run side by side. CI 0ee3c4c took 1111 s (18.5 minutes) on 8 cores with nothing else running:
+852 s for the rows, 254 s for the planted faults, and the drawn core's configuration and the 452
+tests beside them. The table gives each bench's runs in that CI, from the times of each run's files,
+with at most eight single-threaded runs at once.
+
+| Bench | Runs | Minutes per run | Minutes in all |
+|---|---|---|---|
+| trim | 15 (3 corners, 5 samples) | 1.3 to 2.2 | 26.4 |
+| startup | 6 (3 corners, 2 temperatures) | 1.9 to 4.0 | 15.6 |
+| range_end | 60 (30 samples at ss and at ff) | 0.15 to 0.27 | 10.9 |
+| window | 3 | 3.4 to 3.7 | 10.5 |
+| standby | 40 (30 samples at tt, 5 at ss and at ff) | 0.23 to 0.28 | 9.8 |
+| model | 3 | 2.5 to 3.0 | 8.0 |
+| cml2cmos | 18 | 0.3 to 1.3 | 7.3 |
+| drift | 3 | 1.8 to 1.9 | 5.6 |
+| sweep (FINE 0) | 3 | 1.1 to 1.3 | 3.6 |
+| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.10 to 0.13 | 3.6 |
+| flow (up to 4 cores) | 1 | 2.8 | 2.8 |
+| bias, range, bias_op, macro, loopgain, logic | 104 | under 0.35 | 3.8 |
+
+The `.ci/run` of commit b6dc136 before it (1650 s) gave the same figures but the ring current's
+spread, whose one sample at ss then found its operating point only through ngspice's transient
+fallback, and failed one test, which ran `make help` as a sub-make of `make test`; both were mended
+in 0ee3c4c.
 
 ## Open findings
 
-Every row, cell and planted fault of the specification is built. The pending list
-(`signoff/pending`) holds three findings that are not mended yet:
+The pending list (`signoff/pending`) holds the fine_step row and the three findings behind it, which
+the bank's and the steering's redesign is to mend:
 
+- fine_step: the row reads every single step at the trimmed coarse code, and the drawn bank's steps
+  run from -0.21 to 1.32% over the 30-sample trim record. They fall along the code, and a negative
+  step follows a larger one where an off plate has not recharged.
+- fine_step_nonuniform: single steps fall from about 0.75% at FINE 0 to about 0.4% at FINE 15 on the
+  extracted core, while the schematic's have no trend. The drawn bank's bottom plates couple to each
+  other (doc/failure-bank-plate-coupling.rst).
+- bank_spread_ff: at ff and 125 C the off units' floating bottom plates sit at a leakage-set voltage
+  and spread the bank's steps by about 5%.
 - steer_bit4_switch: bit 4's switches are as small as bit 0's, so the 15 to 16 step is short and a
   bit 4 toggle disturbs the ring for about 15 ns.
-- fine_step_nonuniform: single fine steps fall from about 0.75% at FINE 0 to about 0.4% at FINE 15
-  on the extracted core (`make fine-sweep`, runs/fine/fine_sweep.txt), while the schematic's have no
-  trend. The drawn bank's bottom plates couple to each other, so an off unit keeps more of its
-  capacitance as other bits are switched on (doc/failure-bank-plate-coupling.rst). The fine_step row
-  is a mean over the range and is met.
-- bank_spread_ff: the off units' floating bottom plates spread the bank's steps by about 5% at ff
-  and 125 C.
 
 The planted circuit faults are the latch wired as diodes (tests/faults/stage_latch_diodes.patch,
 caught by latch_start) and coarse bits 3 and 4 swapped in weight in the schematic and the drawing
 (tests/faults/steer_bits_swapped.patch, caught by the model row). The planted layout fault fails the
 core's LVS, and the planted logic fault (tests/faults/logic_search_comparison.patch) fails
 logic_bench.
+
+The design's history (the figures of the earlier circuits against the plan, the CI time before the
+bias was matched, the co-simulation notes and the production trims that were stopped) is in
+doc/development.rst, and each design failure has its note in doc/.

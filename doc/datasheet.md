@@ -12,16 +12,15 @@ The trim logic counts CLK through a clock gate and a divide-by-4 prescaler in a 
 cycles, and a successive-approximation search picks the code at test. The code is then fused and
 selected with FUSE_SEL, so the search runs only at test.
 
-Every figure below names the run that printed it. "CI 37926d2" is the `.ci/run` of commit 37926d2
-on a clean clone. Each figure also names its netlist:
+Every figure below names the run that printed it. "CI 0ee3c4c" is the `.ci/run` of commit 0ee3c4c
+on a clean clone, and "montecarlo" is the 30-sample trim record runs/montecarlo/20261221T192833Z.txt
+(commit 396465b). Each figure also names its netlist:
 
 - "Extracted core" means the drawn core extracted with Magic (capacitance only), with the bias,
   converter and kit cells as schematic. Every bench that simulates the whole macro ran this way.
 - "Schematic" means a bench of single blocks (the bias, the converter, or the core's stages, steering
   and banks) on hand-written SPICE with estimated wire loads.
-- "Model" means the error model (powtick/model.py) with its parameters fitted at the corner. Its
-  figures are from "CI 4daf443", the `.ci/run` of commit 4daf443, which also printed every figure
-  of CI 37926d2 below again except the window count.
+- "Model" means the error model (powtick/model.py) with its parameters fitted at the corner.
 
 ## Pins
 
@@ -72,37 +71,46 @@ each corner at the other end of temperature, and the range bench runs every corn
 ## Electrical characteristics
 
 Min and max are taken over every corner, temperature and mismatch sample that the bench ran. Typ is
-the tt corner, given as a range where tt has several runs. All figures come from CI 37926d2.
+the tt corner: its one run, or the median of its runs where tt has several (samples, or both ends of
+temperature). All figures come from CI 0ee3c4c unless a row
+names the montecarlo record.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist |
 |---|---|---|---|---|---|---|---|
-| Frequency after trim | Searched at each corner's own supply and temperature, 5 mismatch samples | 255.48 | 255.57 to 256.31 | 257.06 | MHz | | Extracted core |
-| Error after trim | As above, against 256 MHz | 0.02 | 0.12 to 0.17 | 0.41 | % | at most 0.5 | Extracted core |
-| Error of the production trim | Searched at 27 C and 1.8 V, no mismatch | 0.04 | 0.04 | 0.26 | % | at most 0.5 | Extracted core |
-| Drift after the 27 C trim | Worst of 8 points over 1.62 to 1.98 V and -40 to 125 C | 3.67 | 3.85 | 4.17 | % | at most 8 (stretch 4) | Extracted core |
-| Frequency change after the 27 C trim | Signed, over the same 8 points | -4.17 | -3.85 to 0.36 | +0.86 | % | | Extracted core |
-| Duty cycle at CLK | At the trimmed code, 5 mismatch samples | 48.16 | 48.90 to 50.67 | 50.67 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
-| Fine step | Mean LSB at the trimmed coarse code, 5 mismatch samples | 0.47 | 0.56 to 0.58 | 0.65 | % | 0.4 to 0.8 | Extracted core |
-| Frequency at code 0 | 27 C | 273.8 | 334.4 | 417.8 | MHz | | Extracted core |
-| Frequency at code 511 | 27 C | 127.3 | 157.6 | 201.4 | MHz | | Extracted core |
-| Coarse range | Code 0 over code 511, 27 C | 2.07 | 2.12 | 2.15 | | at least 1.9 | Extracted core |
-| Largest coarse step | FINE 0, each corner's own supply and temperature | 2.81 | 2.82 | 2.91 | % | at most 4.5 | Extracted core |
-| Start-up time | EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.37 | 0.45 to 0.52 | 0.65 | us | at most 2 | Extracted core |
-| Hold release | EN to the release of the start-up hold, as above | 353 | 424 to 499 | 619 | ns | | Extracted core |
-| First edge | Hold release to the first CLK edge, as above | 5.4 | 6.5 to 13.6 | 16.7 | ns | | Extracted core |
-| Supply current | tt only, code 16,8 (235.0 MHz), logic idle | | 556 | | uA | at most 800 | Extracted core |
-| Supply current with EN low | tt only | | 0.006 | | uA | | Extracted core |
-| Window count against the core's own frequency | One 1.6 us window at code 16,8 (WIN_CYCLES 16), logic in Icarus | 0.02 | 0.02 | 0.84 | counts | at most 2 | Extracted core |
-| Period jitter | Estimate from the stage's .noise, not a transient noise run | 6.7 | 7.0 | 7.6 | ps | printed only | Model, CI 4daf443 |
-| Model against transistors | Frequency at the model's trimmed code, whole macro on transistors | 0.06 | 0.13 | 0.13 | % | at most 1 | Model and extracted core, CI 4daf443 |
+| Frequency after trim | Searched at each corner's own supply and temperature, 5 mismatch samples | 255.34 | 255.64 | 256.99 | MHz | | Extracted core |
+| Error after trim | As above, against 256 MHz | 0.03 | 0.15 | 0.39 | % | at most 0.5 | Extracted core |
+| Error after trim, 30 samples | As above, 30 mismatch samples at each corner, montecarlo | 0.001 | 0.19 | 0.41 | % | at most 0.5 | Extracted core |
+| Error of the 27 C trim (drift bench) | Searched at 27 C and 1.8 V, no mismatch | 0.07 | 0.18 | 0.24 | % | at most 0.5 | Extracted core |
+| Drift after the 27 C trim | Worst of 8 points over 1.62 to 1.98 V and -40 to 125 C | 3.43 | 3.43 | 3.72 | % | at most 8 (stretch 4) | Extracted core |
+| Largest rise after the 27 C trim | Over the same 8 points | +0.51 | +0.51 | +1.00 | % | | Extracted core |
+| Largest fall after the 27 C trim | Over the same 8 points | -3.72 | -3.43 | -3.43 | % | | Extracted core |
+| Duty cycle at CLK | At the trimmed code, 5 mismatch samples | 49.07 | 50.05 | 50.96 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
+| Duty cycle at CLK, 30 samples | As above, 30 mismatch samples at each corner, montecarlo | 48.06 | 49.97 | 51.61 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
+| Single fine step | Each step FINE k to k+1 at the trimmed coarse code, 5 mismatch samples | 0.22 | 0.59 | 0.88 | % | 0.4 to 0.8, pending | Extracted core |
+| Frequency at code 0 | 27 C | 278.9 | 337.6 | 419.0 | MHz | | Extracted core |
+| Frequency at code 511 | 27 C | 128.7 | 157.7 | 201.5 | MHz | | Extracted core |
+| Coarse range | Code 0 over code 511, 27 C | 2.08 | 2.14 | 2.17 | | at least 1.9 | Extracted core |
+| Fast end above 256 MHz | Code 0 at ss and 27 C, mean less 3 sigma of 30 samples | | | 7.05 | % | at least 3 | Extracted core |
+| Slow end below 256 MHz | Code 511 at ff and 27 C, mean less 3 sigma of 30 samples | | | 19.70 | % | at least 3 | Extracted core |
+| Largest coarse step | FINE 0, each corner's own supply and temperature | 2.75 | 2.83 | 2.88 | % | at most 4.5 | Extracted core |
+| Start-up time | EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.45 | 0.74 | 1.05 | us | at most 2 | Extracted core |
+| Hold release | EN to the release of the start-up hold, as above | 430 | 656 | 967 | ns | | Extracted core |
+| First edge | Hold release to the first CLK edge, as above | 5.4 | 7.2 | 16.9 | ns | | Extracted core |
+| Supply current | tt only, code 16,8 (236.4 MHz), logic idle | | 579 | | uA | at most 800 | Extracted core |
+| Supply current at the trimmed code | Each corner's own supply and temperature, clock gate and prescaler running, 5 mismatch samples | 422 | 600 | 876 | uA | | Extracted core |
+| Supply current with EN low | Settled after EN falls on a running macro, 30 samples at tt and 5 at ss and ff | 0.0013 | 0.0049 | 3.96 | uA | at most 0.1 at tt | Extracted core |
+| Window count against the model's count | One 1.6 us window at code 16,8 (WIN_CYCLES 16), logic in Icarus | 0.02 | 0.52 | 0.52 | counts | at most 2 | Extracted core |
+| Period jitter | Estimate from the stage's .noise, not a transient noise run | 6.56 | 7.01 | 7.76 | ps | printed only | Model |
+| Model against transistors | Frequency at the model's trimmed code, whole macro on transistors | 0.004 | 0.004 | 0.08 | % | at most 1 | Model and extracted core |
 
-In CI 37926d2 the window row compared the logic's count with the core's own frequency from a short
-run beside it. The window bench now takes that count from the error model's nominal part of the
-corner, which gave 234.8, 192.1 and 285.8 MHz at code 16,8 against the core's 234.9, 192.1 and
-285.9 MHz. The counts were 94 at tt, 76 at ss and 114 at ff.
+The window bench takes the model's count from the error model's nominal part of the corner
+(powtick/params.csv) at the corner's temperature and supply. The counts were 94 at tt, 78 at ss and
+115 at ff, against 94.52, 77.95 and 114.99 from the model.
 
-The worst duty cycle (48.16%, ss sample 3) and the worst drift (4.17% at ff, 125 C and 1.62 V)
-miss their stretch limits. Both meet the binding limits.
+The worst duty cycle of the 30-sample record (48.06%, ss sample 29) misses the stretch limit, and so
+do ss samples 30 (48.45%) and 6 (51.61%). The five samples of CI 0ee3c4c and the drift (3.72% at ff,
+125 C and 1.62 V) meet their stretch limits. The single fine steps miss 0.4 to 0.8% at every corner
+and stand on the pending list until the bank is redesigned.
 
 ### Design margins
 
@@ -111,16 +119,17 @@ to repeat.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist |
 |---|---|---|---|---|---|---|---|
-| Latch gain gm_L R_L | Coarse code 0 | 1.36 | 1.45 | 1.46 | | at least 1.3 | Schematic |
-| Latch gain gm_L R_L | Coarse code 16 | 1.67 | 1.79 | 1.80 | | | Schematic |
-| Latch gain gm_L R_L | Coarse code 31 | 1.96 | 2.10 | 2.12 | | | Schematic |
+| Latch gain gm_L R_L | Coarse code 0 | 1.38 | 1.48 | 1.49 | | at least 1.3 | Schematic |
+| Latch gain gm_L R_L | Coarse code 16 | 1.70 | 1.83 | 1.85 | | | Schematic |
+| Latch gain gm_L R_L | Coarse code 31 | 1.99 | 2.15 | 2.17 | | | Schematic |
 | Lock-up margin above code 31 | Latch share, -40 and 125 C, 5 mismatch samples | 0.119 | 0.119 | 0.119 | | at least 0.03 | Schematic |
-| Bias start-up | From a 100 us supply ramp and from EN, -40 and 125 C | 0.27 | 0.27 to 0.36 | 0.43 | us | at most 2 | Schematic |
-| Bias loop gain | Largest over frequency, -40 and 125 C | 0.340 | 0.341 to 0.354 | 0.354 | V/V | at most 0.8 | Schematic |
-| Bias current | Including the 20 uA reference, -40 and 125 C | 35.5 | 37.3 to 44.9 | 49.5 | uA | | Schematic |
-| Converter duty cycle | Converter alone, 256 MHz ring-like input, nominal and 5 samples | 49.27 | 49.95 to 50.28 | 50.42 | % | 48.5 to 51.5 | Schematic |
-| Converter current | As above, with the CLK load | 85 | 123 to 127 | 202 | uA | at most 130 at tt | Schematic |
-| Converter input offset | As above | -7.9 | -7.8 to 3.6 | 3.9 | mV | -10 to 10, reported | Schematic |
+| Ring current's spread | Sigma over mean of the unit current, 30 mismatch samples at each corner | 0.83 | 0.99 | 1.17 | % | at most 1.5 | Schematic |
+| Bias start-up | From a 100 us supply ramp and from EN, -40 and 125 C | 0.58 | 0.84 | 1.10 | us | at most 2 | Schematic |
+| Bias loop gain | Largest over frequency, -40 and 125 C | 0.289 | 0.290 | 0.291 | V/V | at most 0.8 | Schematic |
+| Bias current | Including the 20 uA reference, -40 and 125 C | 44.1 | 53.2 | 66.0 | uA | | Schematic |
+| Converter duty cycle | Converter alone, 256 MHz ring-like input, nominal and 5 samples | 49.60 | 50.14 | 50.78 | % | 48.5 to 51.5 | Schematic |
+| Converter current | As above, with the CLK load | 86 | 126 | 203 | uA | at most 130 at tt | Schematic |
+| Converter input offset | As above | -7.4 | -2.4 | 0.0 | mV | -10 to 10, reported | Schematic |
 
 The lock-up bench moves 0 to 20 of the 168 unit sources to the latch above code 31, and every ring
 still ran at the top of that ladder, so 0.119 (20/168) is a lower bound.
@@ -130,20 +139,20 @@ still ran at the top of that ladder, so 0.119 (20/168) is a lower bound.
 ![Frequency against coarse code](plots/sweep.png)
 
 Frequency at CLK against the coarse code at FINE 0, at each corner's own supply and temperature, with
-code 31,15 marked. 256 MHz falls between coarse 14 and 15 at tt, between 3 and 4 at ss (-40 C) and
-near 23 at ff (125 C).
+code 31,15 marked. 256 MHz falls between coarse 14 and 15 at tt, between 4 and 5 at ss (-40 C) and
+between 23 and 24 at ff (125 C).
 
 ![Frequency against temperature after the 27 C trim](plots/drift.png)
 
 Frequency after a trim at 27 C and 1.8 V, at the three supplies and both ends of temperature. The hot
 points set the drift. At any one temperature the supply moves the frequency by at most 1.33% (ss at
-125 C).
+-40 C).
 
 ![Start-up from EN](plots/startup.png)
 
 Frequency of each CLK period against the time from EN, for coarse 0 and 31 at FINE 8. The start-up
-hold keeps the ring still until the bias has settled. It is released 353 to 619 ns after EN, the
-first edge follows within 17 ns, and every run is within 1% of its final frequency 31 ns after the
+hold keeps the ring still until the bias has settled. It is released 430 to 967 ns after EN, the
+first edge follows within 17 ns, and every run is within 1% of its final frequency 144 ns after the
 release. The table behind the plot keeps the first 12 periods after the release and 4 of the later
 ones.
 
@@ -187,24 +196,32 @@ We use it to check a fused part.
 
 The error after trim in the table above comes from the trim bench. It runs the same search order on
 the transistors but measures each trial's frequency in ngspice instead of counting it. The search
-logic itself runs in the logic bench on model parts, where in CI 4daf443 it landed within 0.76 fine
+logic itself runs in the logic bench on model parts, where in CI 0ee3c4c it landed within 0.89 fine
 steps of the best code over every case.
 
 `make trim FREF=10e6` runs the procedure above on transistors: the search logic in d_cosim with
 Icarus on the whole macro with the extracted core, at one corner. At 160 cycles a run needs about 11
-hours of CPU, and the one started here was stopped after its first window, which counted 992 at
-code 256 against 990.6 from the model's tt part (runs/trim). A whole run with 40-cycle windows
-(TARGET 256) took 3.5 hours of CPU and ended at code 14,0 with CLK at 257.69 MHz, 0.66% high,
-because one count of a 40-cycle window is 0.39%. Use 160 cycles for the trim.
+hours of CPU, and the one started here, on the bias before its matching, was stopped after its first
+window, which counted 992 at code 256 against 990.6 from the model's tt part (runs/trim). A whole run
+with 40-cycle windows (TARGET 256), also on the earlier bias, took 3.5 hours of CPU and ended at code
+14,0 with CLK at 257.69 MHz, 0.66% high, because one count of a 40-cycle window is 0.39%. Use 160
+cycles for the trim.
 
 ## Supply current
 
-At tt, 27 C and code 16,8 the macro draws 556 uA with the logic idle and CLK loading its eight
-flip-flops. With EN low it draws 0.006 uA. Only tt has a whole-macro current figure. The blocks'
-own benches give the spread over the corners:
+At tt, 27 C and code 16,8 the macro draws 579 uA with the logic idle and CLK loading its eight
+flip-flops (macro bench, CI 0ee3c4c). At each corner's trimmed code, with the clock gate and the
+prescaler running as during a trim, it draws 594 to 602 uA at tt, 422 to 431 uA at ss and 868 to
+876 uA at ff (trim bench, 5 samples each), so the maximum over the corners is 876 uA at ff, 1.98 V
+and 125 C. The 800 uA limit holds at tt only.
 
-- The bias draws 35 to 49 uA including the 20 uA reference.
-- The converter draws 85 to 202 uA with the CLK load at 256 MHz.
+With EN low the current settles within 13.7 us after EN falls, to 4.3 to 5.2 nA at tt (30 samples),
+1.3 nA at ss and 3.4 to 4.0 uA at ff (5 samples each), so the standby maximum is 3.96 uA at ff and
+125 C, where leakage sets it (standby bench, CI 0ee3c4c). The blocks' own benches give the spread over
+the corners:
+
+- The bias draws 44 to 66 uA including the 20 uA reference.
+- The converter draws 86 to 203 uA with the CLK load at 256 MHz.
 
 The trim logic's current was not simulated. Its clock gate is closed while BUSY is low, so the
 counter does not toggle once the part is trimmed.
@@ -213,20 +230,21 @@ counter does not toggle once the part is trimmed.
 
 | Part | Area | Source |
 |---|---|---|
-| Drawn core (ring, current switches, capacitor banks) | 111.0 x 131.9 um (14,634 um2) | Bounding box of the drawn core, CI 37926d2 |
+| Drawn core (ring, current switches, capacitor banks) | 111.0 x 131.9 um (14,634 um2) | Bounding box of the drawn core, CI 0ee3c4c |
 | Trim logic | 7570 um2 of cells, in a core about 145 um square | Stock OpenROAD flow, a development run |
 
 The bias, converter, clock gate and prescaler are not drawn yet, so the macro's whole area is not
-known.
+known. The bias's matched devices hold about 2,700 um2 of gate (M1 and M2 960 um2 each, the PMOS
+copies 494 um2, the VBN diode 242 um2 and the flat share 54 um2), which its drawing will need.
 
 ## Not yet available
 
 - Jitter from a transient noise run. ngspice has no periodic noise analysis, so the period jitter
   above is an estimate from .noise.
-- The population in a CI run. In a development run the population of 2000 parts (`python3 -m powtick.model population --parts 2000 --seed 7`) had
-  every part within 0.5% after trim (worst 0.45%) and within 8% of drift (worst 4.09%).
+- The population in a CI run. The population of 2000 parts (runs/montecarlo/population_20261221.txt)
+  had every part within 0.5% after trim (worst 0.48%) and within 8% of drift (worst 4.41%).
 - A whole production trim on transistors with the default 160-cycle windows. The recorded run at
   160 cycles was stopped after its first window.
-- The trim logic's placed area in a CI run. The area above is from a development run; CI 4daf443
+- The trim logic's placed area in a CI run. The area above is from a development run; CI 0ee3c4c
   ran the flow with 1.84 ns of setup slack, 0.12 ns of hold slack and no route violation.
-- The whole macro's current at ss and ff.
+- Single fine steps within 0.4 to 0.8%, which wait for the bank's redesign.
