@@ -25,8 +25,8 @@ SIM_BENCHES = $(shell $(PYTHON) tools/sim_summary.py --benches)
 SIM_OUT = build/sim/$(CORNER)_$(TEMP)C_code$(COARSE)_$(FINE)
 sim: check-sim-args $(CORE_GDS) $(CORE_NETLIST)
 	@mkdir -p build/sim
-	@echo "signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE) --out $(SIM_OUT)"
-	@signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE) \
+	@echo "signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE) --out $(SIM_OUT)"
+	@signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 --at temp=$(TEMP) --at coarse=$(COARSE) --at fine=$(FINE) \
 		--out $(SIM_OUT) > $(SIM_OUT).log 2>&1; status=$$?; \
 	cat $(SIM_OUT).log; \
 	$(PYTHON) tools/sim_summary.py --status $$status --config $(CONFIG) --out $(SIM_OUT) $(SIM_OUT).log

@@ -23,17 +23,18 @@ REN en_src en 1k
 VPACE pace 0 pulse(0 1 0 50p 50p 50p 200p 300)
 RPACE pace 0 1k
 
-* CODE 16,8
+* CODE
+.param coarse=16 fine=8
 * 1 kOhm stands for the logic's drivers
-VC4 c4_src 0 {vdd}
-VC3 c3_src 0 0
-VC2 c2_src 0 0
-VC1 c1_src 0 0
-VC0 c0_src 0 0
-VF3 f3_src 0 {vdd}
-VF2 f2_src 0 0
-VF1 f1_src 0 0
-VF0 f0_src 0 0
+VC4 c4_src 0 {vdd*(floor(coarse/16) - 2*floor(coarse/32))}
+VC3 c3_src 0 {vdd*(floor(coarse/8) - 2*floor(coarse/16))}
+VC2 c2_src 0 {vdd*(floor(coarse/4) - 2*floor(coarse/8))}
+VC1 c1_src 0 {vdd*(floor(coarse/2) - 2*floor(coarse/4))}
+VC0 c0_src 0 {vdd*(coarse - 2*floor(coarse/2))}
+VF3 f3_src 0 {vdd*(floor(fine/8) - 2*floor(fine/16))}
+VF2 f2_src 0 {vdd*(floor(fine/4) - 2*floor(fine/8))}
+VF1 f1_src 0 {vdd*(floor(fine/2) - 2*floor(fine/4))}
+VF0 f0_src 0 {vdd*(fine - 2*floor(fine/2))}
 RC4 c4_src c4 1k
 RC3 c3_src c3 1k
 RC2 c2_src c2 1k

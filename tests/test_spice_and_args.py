@@ -96,6 +96,8 @@ def test_stopped_runs_take_only_the_breakpoints_own_interruptions():
 RUN = ("macro tt coarse=16.0 fine=8.0 temp=27.0: vsup=1.8, tfirst=4.1e-08, tlast=1.2e-07, idd=-0.00055612, "
        "idd_ua=556.12, freq_mhz=255.87, clock_from=4.1e-08, clock_to=1.2e-07, idd_off=-6.01e-09, "
        "idd_off_ua=0.00601, duty_pct=49.31, clk_freq_mhz=255.9")
+STANDBY = ("standby tt coarse=16.0 fine=8.0 temp=27.0: vsup=1.8, tfirst=1.03e-08, tlast=1.43e-08, "
+           "running_mhz=247.17, standby=-4.77e-09, settled=1.36e-05, standby_settle_us=13.6, standby_ua=0.00477")
 NOTE = ("Not a sign-off. Schematic of powtick_bias, powtick_cml2cmos, sky130_fd_sc_hd__dlclkp_1, "
         "sky130_fd_sc_hd__dfxbp_1, sky130_fd_sc_hd__dfxtp_1; runs in build/sim/x/spec")
 MISSED = "row idd, missed on the schematic: 827.356 uA (at most 800) at ff coarse=22.0 fine=8.0 temp=125.0"
@@ -124,13 +126,13 @@ def summarize(sim_run, output, status=0):
 
 
 def test_summary_of_known_figures(sim_run):
-    lines = summarize(sim_run, f"{RUN}\n{NOTE}\n")
+    lines = summarize(sim_run, f"{RUN}\n{STANDBY}\n{NOTE}\n")
     assert lines == [
         "make sim at tt coarse=16.0 fine=8.0 temp=27.0",
         "  frequency        255.87 MHz",
         "  duty cycle       49.31 %",
         "  supply current   556.1 uA",
-        "  standby current  0.00601 uA with EN low",
+        "  standby current  0.00477 uA with EN low",
         "  netlist          powtick_core extracted (build/extracted/powtick_core.folded.spice); "
         "powtick_bias, powtick_cml2cmos and 3 kit cells as schematic",
     ]
@@ -138,7 +140,7 @@ def test_summary_of_known_figures(sim_run):
 
 def test_a_missed_row_is_reported_not_judged(sim_run, tmp_path, capsys):
     log = tmp_path / "sim.log"
-    log.write_text(f"{RUN}\n{MISSED}\n{MET}\n{NOTE}\n")
+    log.write_text(f"{RUN}\n{STANDBY}\n{MISSED}\n{MET}\n{NOTE}\n")
     config, out = sim_run
     assert sim_summary.main(["--status", "1", "--config", config, "--out", str(out), str(log)]) == 0
     printed = capsys.readouterr()
@@ -148,13 +150,15 @@ def test_a_missed_row_is_reported_not_judged(sim_run, tmp_path, capsys):
 
 @pytest.mark.parametrize("output, status, message", [
     ("macro tt: ngspice: Error: RHS invalid; see run.log\n" + NOTE, 1, "ngspice: Error"),
-    (f"{RUN}\n{MISSED}\nmacro post: clock measurement failed\n{NOTE}", 1, "clock measurement failed"),
-    (RUN.replace(", idd_off_ua=0.00601", "") + "\n" + NOTE, 0, "printed no idd_off_ua"),
-    (RUN.replace("duty_pct=49.31", "duty_pct=none") + "\n" + NOTE, 0, "macro.duty_pct was not measured"),
-    (RUN.replace("freq_mhz=255.87", "freq_mhz=nan") + "\n" + NOTE, 0, "macro.freq_mhz was not measured"),
-    (NOTE, 0, "bench macro printed no figures"),
+    (f"{RUN}\n{STANDBY}\n{MISSED}\nmacro post: clock measurement failed\n{NOTE}", 1,
+     "clock measurement failed"),
+    (f"{RUN}\n" + STANDBY.replace(", standby_ua=0.00477", "") + "\n" + NOTE, 0, "printed no standby_ua"),
+    (f"{RUN}\n{NOTE}", 0, "bench standby printed no figures"),
+    (RUN.replace("duty_pct=49.31", "duty_pct=none") + f"\n{STANDBY}\n{NOTE}", 0, "macro.duty_pct was not measured"),
+    (RUN.replace("freq_mhz=255.87", "freq_mhz=nan") + f"\n{STANDBY}\n{NOTE}", 0, "macro.freq_mhz was not measured"),
+    (f"{STANDBY}\n{NOTE}", 0, "bench macro printed no figures"),
     ("", 1, "bench macro printed no figures"),
-    (f"{RUN}\n{RUN}\n{NOTE}", 0, "ran more than once"),
+    (f"{RUN}\n{RUN}\n{STANDBY}\n{NOTE}", 0, "ran more than once"),
 ])
 def test_a_failed_simulation_or_missing_figure_fails(sim_run, output, status, message):
     with pytest.raises(sim_summary.SummaryError, match=message):
@@ -166,7 +170,7 @@ def test_a_run_without_its_cells_file_fails(sim_run):
     for path in out.rglob("cells.spice"):
         path.unlink()
     with pytest.raises(sim_summary.SummaryError, match="netlist is not known"):
-        sim_summary.summary(f"{RUN}\n{NOTE}", 0, config, out)
+        sim_summary.summary(f"{RUN}\n{STANDBY}\n{NOTE}", 0, config, out)
 
 
 def test_failed_run_keeps_signoff_status(sim_run, tmp_path, capsys):
@@ -187,8 +191,8 @@ def test_schematic_core_is_named_as_schematic():
 
 
 def test_benches_follow_the_figures(capsys):
-    assert sim_summary.benches() == ["macro"]
-    assert sim_summary.STANDBY == ("macro", "idd_off_ua")
+    assert sim_summary.benches() == ["macro", "standby"]
+    assert sim_summary.STANDBY == ("standby", "standby_ua")
     assert sim_summary.main(["--benches"]) == 0
-    assert capsys.readouterr().out == "macro\n"
+    assert capsys.readouterr().out == "macro standby\n"
 

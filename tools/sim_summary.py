@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = ("macro", "freq_mhz")
 DUTY = ("macro", "duty_pct")
 SUPPLY = ("macro", "idd_ua")
-STANDBY = ("macro", "idd_off_ua")
+STANDBY = ("standby", "standby_ua")
 LINES = [
     ("frequency", FREQUENCY, "{:.2f} MHz"),
     ("duty cycle", DUTY, "{:.2f} %"),
