@@ -214,9 +214,9 @@ tools/clk_load.py from the kit's netlist) keeps one kit cell and folds the other
 with m = mult = 7 on every device. tests/test_clk_load.py checks that the folded load gives the same
 edges and current as eight kit cells.
 
-`make sim` starts from the held imbalance and measures the EN-low current in a second, short run; it
-answers in about one minute at one corner (56 s of CPU at tt on a circuit of this work, against 7.5
-minutes when it started from EN low).
+`make sim` runs the macro bench from the held imbalance and the standby bench beside it, both without
+mismatch, and answers in about 20 s at one corner (31 s of CPU at tt, a development run on commit
+92f4208's circuit).
 
 ## Error model
 
