@@ -206,6 +206,42 @@ def startup_time(time, value, level, start, rel_tol):
     return settled - start
 
 
+# TRIAL LINES
+# The trim, sweep and range benches print each counted code as 'trial CODE freq_mhz HZ'
+
+FREQUENCY_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TRIAL_LINE = re.compile(rf"^trial (\d+) freq_mhz ({FREQUENCY_NUMBER})\s*$")
+
+
+def hertz(text, source):
+    """A frequency printed in Hz; a value below 1 MHz was printed in MHz or is a stopped ring."""
+    value = float(text)
+    if not value >= 1e6:
+        raise MeasureError(f"{source}: {text} reads as {value / 1e6:g} MHz; these lines print Hz")
+    return value
+
+
+def trial_frequencies(text, source):
+    """{code: Hz} from a log's trial lines; a code printed twice must agree."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("trial "):
+            continue
+        match = TRIAL_LINE.match(line)
+        if match is None:
+            raise MeasureError(f"{source}: cannot read {line.strip()!r}")
+        code = int(match.group(1))
+        if code > 511:
+            raise MeasureError(f"{source}: code {code} is outside 0 to 511")
+        value = hertz(match.group(2), source)
+        if code in found and found[code] != value:
+            raise MeasureError(f"{source}: code {code} printed as {found[code]} and {value} Hz")
+        found[code] = value
+    if not found:
+        raise MeasureError(f"{source}: no trial lines")
+    return found
+
+
 # DIGITAL READOUT
 
 def count_from_bits(bits, high=1.0):

@@ -4,13 +4,14 @@ import argparse
 import csv
 import math
 import numbers
-import re
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from powtick import measure
 
 # CIRCUIT CONSTANTS
 # Unit counts of the steer and bank cells
@@ -689,7 +690,6 @@ def sampled_spread(out_folder, code=SPREAD_CODE):
     folder = Path(out_folder) / "spec" / "trim"
     if not folder.is_dir():
         raise ModelError(f"{folder} holds no runs of the trim bench")
-    line = re.compile(rf"^trial {code} freq_mhz (\S+)\s*$", re.MULTILINE)
     spreads = {}
     for corner in CORNERS:
         runs = sorted(folder.glob(f"{corner}_sample_*"))
@@ -697,20 +697,14 @@ def sampled_spread(out_folder, code=SPREAD_CODE):
             continue
         frequencies = []
         for run in runs:
+            log = run / "run.log"
             try:
-                text = (run / "run.log").read_text(errors="replace")
-            except OSError as error:
-                raise ModelError(f"cannot read {run / 'run.log'}: {error}") from None
-            found = line.findall(text)
-            if not found:
-                raise ModelError(f"{run / 'run.log'} counted no window at code {code}")
-            try:
-                value = float(found[0])
-            except ValueError:
-                raise ModelError(f"{run / 'run.log'}: code {code} read {found[0]!r}") from None
-            if not (math.isfinite(value) and value > 0):
-                raise ModelError(f"{run / 'run.log'}: code {code} did not run ({found[0]})")
-            frequencies.append(value)
+                found = measure.trial_frequencies(log.read_text(errors="replace"), log)
+            except (OSError, measure.MeasureError) as error:
+                raise ModelError(f"cannot read the trial lines of {log}: {error}") from None
+            if code not in found:
+                raise ModelError(f"{log} counted no window at code {code}")
+            frequencies.append(found[code])
         if len(frequencies) < 3:
             raise ModelError(f"{folder}: {len(frequencies)} runs at {corner}, a spread needs 3 or more")
         values = np.array(frequencies)

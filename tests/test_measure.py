@@ -12,6 +12,7 @@ from powtick.measure import (
     frequency,
     load_wrdata,
     settle_time,
+    trial_frequencies,
     worst,
 )
 
@@ -243,3 +244,18 @@ def test_load_wrdata_missing(tmp_path):
     with pytest.raises(MeasureError):
         load_wrdata(path, [])
     assert issubclass(MeasureError, ValueError)
+
+
+# TRIAL LINES
+
+def test_trial_lines_in_hertz_by_code():
+    text = "trial 256 freq_mhz 2.5e+08\nother line\ntrial 128 freq_mhz 2.75e8\ntrial 256 freq_mhz 2.5e8\n"
+    assert trial_frequencies(text, "log") == {256: 250e6, 128: 275e6}
+
+
+@pytest.mark.parametrize("text", ["", "trial 256 freq_mhz 250.0\n", "trial 256 freq_mhz 0\n",
+                                  "trial 256 freq_mhz x2.5e8\n", "trial 512 freq_mhz 2.5e8\n",
+                                  "trial 256 freq_mhz 2.5e8\ntrial 256 freq_mhz 2.6e8\n"])
+def test_trial_lines_that_are_missing_garbled_or_in_megahertz_fail(text):
+    with pytest.raises(MeasureError):
+        trial_frequencies(text, "log")

@@ -39,7 +39,6 @@ SCHEMATIC = "schematic"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HEADER = re.compile(rf"^\* run at (\w+), ({NUMBER}) V, ({NUMBER}) C\b")
-TRIAL = re.compile(rf"^trial (\d+) freq_mhz ({NUMBER})\s*$")
 POINT = re.compile(rf"^point temp ({NUMBER}) vdd ({NUMBER}) freq_mhz ({NUMBER}) drift_pct ({NUMBER})\s*$")
 
 
@@ -77,31 +76,18 @@ def printed(text, name, source):
 
 def hertz_to_mhz(text, source):
     """A frequency printed in Hz (the benches' trial and point lines), in MHz."""
-    value = float(text)
-    if not value >= 1e6:
-        raise CollectError(f"{source}: {text} reads as {value / 1e6:g} MHz; these lines print Hz")
-    return value / 1e6
+    try:
+        return measure.hertz(text, source) / 1e6
+    except measure.MeasureError as error:
+        raise CollectError(str(error)) from None
 
 
 def trials(text, source):
     """{code: MHz} from the 'trial CODE freq_mhz HZ' lines; a code printed twice must agree."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("trial "):
-            continue
-        match = TRIAL.match(line)
-        if match is None:
-            raise CollectError(f"{source}: cannot read {line.strip()!r}")
-        code = int(match.group(1))
-        if code > 511:
-            raise CollectError(f"{source}: code {code} is outside 0 to 511")
-        mhz = hertz_to_mhz(match.group(2), source)
-        if code in found and found[code] != mhz:
-            raise CollectError(f"{source}: code {code} printed as {found[code]} and {mhz} MHz")
-        found[code] = mhz
-    if not found:
-        raise CollectError(f"{source}: no trial lines")
-    return found
+    try:
+        return {code: value / 1e6 for code, value in measure.trial_frequencies(text, source).items()}
+    except measure.MeasureError as error:
+        raise CollectError(str(error)) from None
 
 
 def drift_points(text, source):
