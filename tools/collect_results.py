@@ -104,8 +104,9 @@ def drift_points(text, source):
     return points
 
 
-def run_header(folder, corner):
-    """(supply, temperature) from the first line of the run's deck, checked against its corner."""
+def run_header(folder, corner, temp=None):
+    """(supply, temperature) from the first line of the run's deck, checked against its corner and,
+    when given, against the temperature that the run was asked for."""
     source = folder / "run.sp"
     first = read(source).split("\n", 1)[0]
     match = HEADER.match(first)
@@ -113,6 +114,8 @@ def run_header(folder, corner):
         raise CollectError(f"{source}: cannot read the corner line {first!r}")
     if match.group(1) != corner:
         raise CollectError(f"{source}: the deck runs at {match.group(1)}, not {corner}")
+    if temp is not None and float(match.group(3)) != temp:
+        raise CollectError(f"{source}: runs at {float(match.group(3)):g} C, not {temp} C")
     return float(match.group(2)), float(match.group(3))
 
 
@@ -234,9 +237,7 @@ def startup_tables(spec):
     for corner in CORNERS:
         for temp in EDGE_TEMPS:
             folder = spec / "startup" / f"{corner}_temp_{temp}"
-            vdd, deck_temp = run_header(folder, corner)
-            if deck_temp != temp:
-                raise CollectError(f"{folder / 'run.sp'}: runs at {deck_temp:g} C, not {temp} C")
+            vdd, _ = run_header(folder, corner, temp)
             text, source = run_log(folder)
             post, post_source = run_log(folder, "post.log")
             enable_at = printed(text, "en_at", source)
@@ -332,9 +333,7 @@ def range_end_rows(spec):
         values = []
         for sample in SAMPLES_30:
             folder = spec / "range_end" / f"{corner}_ending_{code}_temp_{RANGE_TEMP}_sample_{sample}"
-            _, temp = run_header(folder, corner)
-            if temp != RANGE_TEMP:
-                raise CollectError(f"{folder / 'run.sp'}: runs at {temp:g} C, not {RANGE_TEMP} C")
+            run_header(folder, corner, RANGE_TEMP)
             text, source = run_log(folder)
             freq = printed(text, "freq_mhz", source)
             margin = printed(text, f"{name}_margin_pct", source)
