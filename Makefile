@@ -5,6 +5,8 @@ TEMP ?= 27
 CODE ?= 16,8
 CONFIG := signoff/powtick.toml
 PYTHON ?= python3
+# The chip image's EDA Python, which has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 comma := ,
 COARSE := $(word 1,$(subst $(comma), ,$(CODE)))

@@ -83,7 +83,7 @@ make sim CORNER=tt TEMP=27 CODE=16,8      # the whole macro at one corner, tempe
 
 `make sim` draws and extracts the core first when build/ does not hold it yet. Drawing needs
 `PYTHON_EXE`, a Python with the klayout module (`/opt/eda/bin/python3` on the chip image, which
-`.ci/run` sets when it is unset). CORNER is tt, ss or ff, TEMP is -40 to 125 (C), and CODE is
+the Makefile and `.ci/run` take when it is unset). CORNER is tt, ss or ff, TEMP is -40 to 125 (C), and CODE is
 COARSE,FINE with COARSE from 0 to 31 and FINE from 0 to 15. Anything else stops with the reason
 before any simulation. `make sim` prints the frequency in MHz, the duty cycle in %, the supply and
 standby currents in uA and the netlist that it used, and fails only when the simulation fails; the
