@@ -125,8 +125,8 @@ from the extracted core or the schematic. Its tables in doc/data are written by
 | Block | File | Contents |
 |---|---|---|
 | powtick_stage | cells/powtick_stage.spice | Input pair (W = 30 um, L = 0.25 um), cross-coupled pair (W = 64 um, L = 0.25 um), 1.82 kOhm res_high_po loads, start-up hold device |
-| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.20 uA: 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
-| powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 16 / R_B, 8.9 uA at tt) whose copies into the ring are sized for matching, output less a flat share of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
+| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.20 uA at tt (bias_op bench, CI 0ee3c4c, schematic): 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
+| powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 16 / R_B, about 8.9 uA at tt from the voltage on R_B in a development operating point) whose copies into the ring are sized for matching, output less a flat share of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
 | powtick_capbank | cells/powtick_capbank.spice | 42 fixed and 15 switched MIM units of 1.1 um with bottom-plate NMOS switches |
 | powtick_core | cells/powtick_core.spice, drawn by layout/powtick_core.py | Two stages with crossed feedback, two steering blocks, four banks; VBN, VBC and HOLD come from the bias |
 | powtick_cml2cmos | cells/powtick_cml2cmos.spice | NMOS pair with resistor loads, AC coupling into self-biased inverters, latch, CLK buffer, EN park |
