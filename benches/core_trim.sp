@@ -43,6 +43,7 @@ XLOAD clk vdd 0 clk_load
 .tran 50p 1.5u 0 50p
 
 .control
+save v(clk) v(vdd)
 let target = 256e6
 let settle = 20n
 let span = 40n
@@ -56,12 +57,26 @@ let vth = vsup/2
 
 source benches/trim_search.ngs
 
-let error_pct = 100*besterr/target
-let freq_mhz = freq[best]/1e6
+* THE SEARCH'S CHOICE, FUSED
+* The search reads each code 20 ns after setting it on the running ring. Its choice
+* is judged from its own operating point, as a fused part holds it; a kept code
+* that does not run there reads as 0 Hz, an error of 100%.
+let search_freq_mhz = freq[best]/1e6
+echo "search_freq_mhz = $&search_freq_mhz"
 let code_coarse = floor(best/16)
 let code_fine = best%16
 echo "code_coarse = $&code_coarse"
 echo "code_fine = $&code_fine"
+set supply = "$&vsup"
+set fused_stop = 125n
+set fused_edges = 9
+let trial = best
+source benches/code_fused.ngs
+let freq_mhz = f/1e6
+let error_pct = 100
+if f > 0
+  let error_pct = 100*abs(f - 256e6)/256e6
+end
 echo "freq_mhz = $&freq_mhz"
 echo "error_pct = $&error_pct"
 .endc

@@ -46,56 +46,59 @@ let vsup = 1.8
 let vth = 0.9
 
 * TRIM AT 27 C AND 1.8 V
+* The search reads each code 20 ns after setting it on the running ring. Its choice
+* is then read as a fused part holds it, from its own operating point, and that
+* reading gives the trim's error and the frequency that the points drift from.
 option temp=27
 let tnow = 80n
 stop when time > $&tnow
 tran 50p 1.2u 0 50p
 source benches/trim_search.ngs
-let ftrim = freq[best]
-let trim_error_pct = 100*besterr/target
+let search_freq_mhz = freq[best]/1e6
+echo "search_freq_mhz = $&search_freq_mhz"
 let trim_code = best
 echo "trim_code = $&trim_code"
-echo "trim_error_pct = $&trim_error_pct"
 
 * SUPPLY AND TEMPERATURE POINTS
-* Each point restarts the ring at the kept code from the same held imbalance. At
-* 125 C and 1.62 V the period was steady from 50 ns on (development run at tt), so
-* eight periods are read from 60 ns.
+* Each point restarts the ring at the kept code from its own operating point and the
+* same held imbalance. At 125 C and 1.62 V the period was steady from 50 ns on
+* (development run at tt), and eight periods are read from 80 ns. The first point is
+* the trim itself at 27 C and 1.8 V.
 * A new transient starts a new plot, so what crosses points is kept in variables.
 set best_code = "$&best"
-set trim_freq = "$&ftrim"
+set fused_stop = 125n
+set fused_edges = 9
+set trim_freq = 0
 set worst = 0
-set temps = ( -40 -40 -40 27 27 125 125 125 )
-set supplies = ( 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98 )
-foreach point 1 2 3 4 5 6 7 8
+set temps = ( 27 -40 -40 -40 27 27 125 125 125 )
+set supplies = ( 1.8 1.62 1.8 1.98 1.62 1.98 1.62 1.8 1.98 )
+foreach point 1 2 3 4 5 6 7 8 9
   set temp_now = $temps[$point]
-  set vdd_now = $supplies[$point]
+  set supply = $supplies[$point]
   let trial = $best_code
-  let vsup = $vdd_now
-  let vth = vsup/2
-  source benches/code_set.ngs
-  alter vdd dc = $vdd_now
+  alter vdd dc = $supply
   option temp=$temp_now
-  delete all
-  tran 50p 105n 0 50p
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v(clk)=vth rise=1 from=60n
-  meas tran tlast when v(clk)=vth rise=9 from=60n
-  let f = 0
-  if tfirst > 0
-    if tlast > tfirst
-      let f = 8/(tlast - tfirst)
+  source benches/code_fused.ngs
+  if $point = 1
+    * A trim that found no running code counts as an error of 100%
+    set trim_freq = "$&f"
+    let trim_error_pct = 100
+    if f > 0
+      let trim_error_pct = 100*abs(f - 256e6)/256e6
     end
-  end
-  * A trim that found no running code counts as a whole change
-  let change = 100
-  if $trim_freq > 0
-    let change = 100*abs(f - $trim_freq)/$trim_freq
-  end
-  echo "point temp $temp_now vdd $vdd_now freq_mhz $&f drift_pct $&change"
-  if change > $worst
-    set worst = "$&change"
+    let trim_mhz = f/1e6
+    echo "trim_freq_mhz = $&trim_mhz"
+    echo "trim_error_pct = $&trim_error_pct"
+  else
+    * A trim that found no running code counts as a whole change
+    let change = 100
+    if $trim_freq > 0
+      let change = 100*abs(f - $trim_freq)/$trim_freq
+    end
+    echo "point temp $temp_now vdd $supply freq_mhz $&f drift_pct $&change"
+    if change > $worst
+      set worst = "$&change"
+    end
   end
 end
 echo "drift_pct = $worst"

@@ -15,7 +15,7 @@ REN en_src en 1k
 .ic v(xdut.xcore.s1p)={vdd} v(xdut.xcore.s1n)={vdd-0.3}
 
 * CODE INPUTS
-* Stepped with alter while the ring runs; 1 kOhm stands for the logic's drivers
+* Set with alter before each run; 1 kOhm stands for the logic's drivers
 VC4 c4_src 0 0
 VC3 c3_src 0 0
 VC2 c2_src 0 0
@@ -39,34 +39,22 @@ RF0 f0_src f0 1k
 XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 0 clk divclk powtick
 XLOAD clk vdd 0 clk_load
 
-.tran 50p 3u 0 50p
-
 .control
-* Every fine code at coarse 6, 14 and 25. The first code of each coarse group follows
-* a jump of up to 11 coarse codes, so it settles 30 ns; the others follow one fine step
-let span = 40n
-let freq = vector(512)*0
-let tried = vector(512)*0
-let tstart = vector(512)*0 - 1
-let tstop = vector(512)*0 - 1
-let tnow = 80n
-stop when time > $&tnow
-run
-meas tran vsup find v(vdd) at=10n
-let vth = vsup/2
+save v(clk) v(vdd)
+* Every fine code at coarse 6, 14 and 25, each read as a fused part holds it: a run of
+* its own from the operating point with the code in place, eight periods from 80 ns
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+set fused_stop = 130n
+set fused_edges = 9
 foreach coarse 6 14 25
-  let fine = 0
-  while fine < 16
-    let settle = 8n
-    if fine = 0
-      let settle = 30n
-    end
-    let trial = $coarse*16 + fine
-    source benches/code_window.ngs
-    let fmhz = freq[trial]/1e6
-    let code = trial
+  foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let trial = $coarse*16 + $fine
+    source benches/code_fused.ngs
+    let fmhz = f/1e6
+    let code = $coarse*16 + $fine
     echo "freq_mhz_code$&code = $&fmhz"
-    let fine = fine + 1
   end
 end
 .endc

@@ -40,10 +40,11 @@ RF0 f0_src f0 1k
 XDUT vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 vdd clk divclk powtick
 XLOAD clk vdd 0 clk_load
 
-* Room for the search and the fine scan, up to 28 windows of at most 60 ns
+* Room for the search, up to 12 windows of at most 60 ns
 .tran 50p 2u 0 50p
 
 .control
+save v(clk) v(vdd) i(vdd)
 let target = 256e6
 let settle = 20n
 let span = 40n
@@ -58,61 +59,77 @@ let vth = vsup/2
 
 source benches/trim_search.ngs
 
-* EVERY FINE CODE AT THE KEPT COARSE CODE
-* Codes that the search already counted keep their own window
+* THE SEARCH'S CHOICE
+* The search reads each code 20 ns after setting it on the running ring, where a
+* released bottom plate has not reached the level that it holds in a fused part.
+* Its choice is judged below from the fused reading.
+let search_freq_mhz = freq[best]/1e6
+echo "search_freq_mhz = $&search_freq_mhz"
 let coarse = floor(best/16)
-let fine = 0
-while fine < 16
-  let trial = coarse*16 + fine
-  if tried[trial] = 0
-    source benches/code_window.ngs
-  end
-  let fine = fine + 1
-end
-
-* DUTY AT THE KEPT CODE
-* Read from the kept code's own search window, four periods of CLK
-let clock_from = tstart[best]
-let clock_to = tstop[best]
-
-* SUPPLY CURRENT AT THE KEPT CODE
-* Over the same four periods, with the clock gate and the prescaler running as in a trim
-let idd_ua = 0
-if clock_to > clock_from
-  meas tran idd_kept avg i(vdd) from=$&clock_from to=$&clock_to
-  let idd_ua = -idd_kept*1e6
-end
-
-let error_pct = 100*besterr/target
-let freq_mhz = freq[best]/1e6
 let code_coarse = coarse
 let code_fine = best%16
 echo "code_coarse = $&code_coarse"
 echo "code_fine = $&code_fine"
+set kept_coarse = "$&code_coarse"
+set kept_fine = "$&code_fine"
+set supply = "$&vsup"
+set fused_stop = 125n
+set fused_edges = 9
+
+* EVERY FINE CODE AT THE KEPT COARSE CODE, FUSED
+* Each code runs from its own operating point. The kept code's run also gives the
+* duty, read from clock.dat by the post script, and the supply current, both over
+* its eight periods with the clock gate and the prescaler running as in a trim. A
+* step beside a code that does not run is printed as 0, which fails the row.
+set previous = 0
+set kept_freq = 0
+set kept_from = -1
+set kept_to = -1
+set kept_idd = 0
+foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let trial = $kept_coarse*16 + $fine
+  source benches/code_fused.ngs
+  let code = $kept_coarse*16 + $fine
+  let fmhz = f/1e6
+  echo "fused $&code freq_mhz $&fmhz"
+  if $fine > 0
+    let fast = $previous
+    let fine_step_pct = 0
+    if fast > 0
+      if f > 0
+        let fine_step_pct = 100*(fast - f)/((fast + f)/2)
+      end
+    end
+    echo "fine_step_pct = $&fine_step_pct"
+  end
+  set previous = "$&f"
+  if $fine = $kept_fine
+    set kept_freq = "$&f"
+    set kept_from = "$&tfirst"
+    set kept_to = "$&tlast"
+    if f > 0
+      meas tran idd_kept avg i(vdd) from=$&tfirst to=$&tlast
+      let idd_ua = -idd_kept*1e6
+      set kept_idd = "$&idd_ua"
+    end
+    wrdata clock.dat v(clk)
+  end
+end
+
+* KEPT CODE
+* A kept code that does not run reads as 0 Hz, an error of 100%
+let freq_mhz = $kept_freq/1e6
+let error_pct = 100
+if $kept_freq > 0
+  let error_pct = 100*abs($kept_freq - 256e6)/256e6
+end
+let idd_ua = $kept_idd
+let clock_from = $kept_from
+let clock_to = $kept_to
 echo "freq_mhz = $&freq_mhz"
 echo "error_pct = $&error_pct"
 echo "idd_ua = $&idd_ua"
-
-* SINGLE FINE STEPS
-* Each step is taken against the mean of its two frequencies. A step beside a
-* code that does not run is printed as 0, which fails the row.
-let fine = 0
-while fine < 15
-  let index = coarse*16 + fine
-  let fast = freq[index]
-  let slow = freq[index + 1]
-  let fine_step_pct = 0
-  if fast > 0
-    if slow > 0
-      let fine_step_pct = 100*(fast - slow)/((fast + slow)/2)
-    end
-  end
-  echo "fine_step_pct = $&fine_step_pct"
-  let fine = fine + 1
-end
-
 echo "clock_from = $&clock_from"
 echo "clock_to = $&clock_to"
-wrdata clock.dat v(clk)
 .endc
 .end

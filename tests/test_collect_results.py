@@ -26,8 +26,8 @@ def sweep_log(scale=1.0, skip=None):
 
 def drift_log(trimmed=250e6, points=None, worst=None):
     points = points if points is not None else {point: trimmed for point in collect_results.DRIFT_POINTS}
-    lines = ["trial 256 freq_mhz 2.6e+08", f"trial 300 freq_mhz {trimmed:.6g}", "trim_code = 300",
-             "trim_error_pct = 2.34375"]
+    lines = ["trial 256 freq_mhz 2.6e+08", "trial 300 freq_mhz 2.55e+08", "trim_code = 300",
+             f"trim_freq_mhz = {trimmed / 1e6:.9g}", f"trim_error_pct = {abs(trimmed / 256e6 - 1) * 100:.9g}"]
     drifts = []
     for (temp, vdd), hertz in points.items():
         drift = abs(hertz / trimmed - 1) * 100
@@ -216,6 +216,29 @@ def test_drift_worst_that_is_not_the_worst_point_fails(tmp_path):
     for corner in collect_results.CORNERS:
         write_run(tmp_path / "drift" / corner, drift_log(points=points, worst=1.0))
     with pytest.raises(CollectError, match="not the worst"):
+        collect_results.drift_table(tmp_path)
+
+
+def test_drift_is_taken_from_the_trim_codes_own_reading(tmp_path):
+    # The search's trial line for code 300 reads 255 MHz, the code's own run 250 MHz
+    points = {point: 250e6 for point in collect_results.DRIFT_POINTS}
+    points[(125, 1.62)] = 240e6
+    for corner in collect_results.CORNERS:
+        write_run(tmp_path / "drift" / corner, drift_log(points=points))
+    rows = collect_results.drift_table(tmp_path)
+    tt = {(row["temp_c"], row["vdd_v"]): row for row in rows if row["corner"] == "tt"}
+    assert tt[(27.0, 1.8)]["freq_mhz"] == pytest.approx(250.0)
+    assert tt[(125, 1.62)]["drift_pct"] == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("change", [("trim_freq_mhz = 250\n", ""), ("trim_freq_mhz = 250\n", "trim_freq_mhz = 0\n"),
+                                    ("trim_freq_mhz = 250\n", "trim_freq_mhz = 251\n")])
+def test_drift_without_a_running_trim_reading_fails(tmp_path, change):
+    log = drift_log().replace(*change)
+    assert log != drift_log()
+    for corner in collect_results.CORNERS:
+        write_run(tmp_path / "drift" / corner, log)
+    with pytest.raises(CollectError):
         collect_results.drift_table(tmp_path)
 
 
@@ -437,6 +460,24 @@ def test_range_end_samples_that_all_agree_fail(tmp_path):
                     if folder.startswith("ss_") else log)
     with pytest.raises(CollectError, match="mismatch did not act"):
         collect_results.range_end_rows(tmp_path)
+
+
+# MACRO
+
+def test_macro_rows_hold_supply_current_and_frequency(tmp_path):
+    write_run(tmp_path / "macro" / "tt", "idd_ua = 578.96\nfreq_mhz = 236.388\nclock_from = 4.1e-08\n"
+              "clock_to = 1.2e-07\n")
+    found = summary_rows(collect_results.macro_rows(tmp_path))
+    assert list(found) == ["idd_ua", "macro_freq_mhz"]
+    assert (found["idd_ua"]["tt_minimum"], found["idd_ua"]["unit"]) == (pytest.approx(578.96), "uA")
+    frequency = found["macro_freq_mhz"]
+    assert (frequency["maximum"], frequency["values"]) == (pytest.approx(236.388), 1)
+
+
+def test_macro_without_its_supply_current_fails(tmp_path):
+    write_run(tmp_path / "macro" / "tt", "freq_mhz = 236.388\n")
+    with pytest.raises(CollectError, match="'idd_ua = number'"):
+        collect_results.macro_rows(tmp_path)
 
 
 # STANDBY

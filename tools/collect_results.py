@@ -182,11 +182,17 @@ def drift_table(spec):
     rows = []
     for corner in CORNERS:
         text, source = run_log(spec / "drift" / corner)
+        # The points drift from the trim code's own reading from its operating point,
+        # not from the search's reading on the running ring
         code = printed(text, "trim_code", source)
-        found = trials(text, source)
-        if code != int(code) or int(code) not in found:
-            raise CollectError(f"{source}: trim code {code:g} has no trial line")
-        trimmed = found[int(code)]
+        if code != int(code) or int(code) not in range(512):
+            raise CollectError(f"{source}: trim code {code:g} is not a 9-bit code")
+        trimmed = printed(text, "trim_freq_mhz", source)
+        if not trimmed > 0:
+            raise CollectError(f"{source}: trim code {int(code)} did not run from its operating point")
+        error = printed(text, "trim_error_pct", source)
+        if abs(abs(trimmed / TARGET_MHZ - 1) * 100 - error) > 0.002:
+            raise CollectError(f"{source}: trim_error_pct {error} does not match trim_freq_mhz {trimmed}")
         points = drift_points(text, source)
         if sorted((temp, vdd) for temp, vdd, _, _ in points) != sorted(DRIFT_POINTS):
             raise CollectError(f"{source}: expected the 8 drift points {DRIFT_POINTS}, "
@@ -307,6 +313,12 @@ def trim_rows(trim, steps):
     return rows
 
 
+def macro_rows(spec):
+    return per_corner(spec, "macro", [("tt", "tt", "tt")], [("idd_ua", "idd_ua", "uA"),
+                                                            ("freq_mhz", "macro_freq_mhz", "MHz")],
+                      EXTRACTED)
+
+
 def standby_rows(spec):
     folders = [(f"{corner}_sample_{sample}", corner, f"{corner} sample {sample}")
                for corner in CORNERS for sample in (SAMPLES_30 if corner == "tt" else SAMPLES)]
@@ -406,10 +418,7 @@ def summary_table(spec, trim, steps, drift, startup):
     rows += range_end_rows(spec)
     rows += per_corner(spec, "sweep", corners, [("coarse_step_pct", "coarse_step_pct", "%")],
                        EXTRACTED)
-    rows += per_corner(spec, "macro", corners[:1], [("idd_ua", "idd_ua", "uA"),
-                                                    ("idd_off_ua", "idd_off_ua", "uA"),
-                                                    ("freq_mhz", "macro_freq_mhz", "MHz")],
-                       EXTRACTED)
+    rows += macro_rows(spec)
     rows += standby_rows(spec)
     rows += per_corner(spec, "window", corners, [("count", "window_count", "counts"),
                                                  ("model_count", "window_model_count", "counts"),

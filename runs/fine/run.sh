@@ -10,7 +10,7 @@ command="signoff sim runs/fine/fine.toml fine_sweep --corner tt,ss,ff --samples 
 {
     echo "\$ $command"
     echo "commit $(git rev-parse HEAD)"
-    for file in cells/*.spice benches/fine_sweep.sp benches/code_window.ngs benches/code_set.ngs; do
+    for file in cells/*.spice benches/fine_sweep.sp benches/code_fused.ngs benches/code_set.ngs; do
         echo "$file $(git hash-object "$file")"
     done
     $command 2>&1
