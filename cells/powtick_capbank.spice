@@ -2,6 +2,7 @@
 
 * FIXED MIM
 * Same 1.1 um unit plate as the switched bits, so the step tracks the cap corner
+* The simulated MIM model divides its mismatch by mult and reads no mf
 XCF NODE VSS sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=42 mult=42
 
 * SWITCHED UNITS

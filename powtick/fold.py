@@ -59,7 +59,19 @@ def key_of(nodes, model, params):
     return model, "other", tuple(nodes), sizes
 
 
+# MISMATCH KEYS
+# An ngspice m on an X line makes copies that share one mismatch draw, so a group also
+# passes its count as mult. In the kit's combined continuous models, which signoff supplies,
+# every model that the cells use declares mult on its .subckt line and divides its draw by it:
+# - nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt: the threshold draw over sqrt(l*w*mult)
+# - res_high_po: the body's draw over sqrt(w*l*mult), the heads' over sqrt(w*mult)
+# - cap_mim_m3_1: its one draw over sqrt(wc*lc*mult)
+# None of them reads m or mf, and ngspice passes an undeclared mf without a word. The kit's
+# older ngspice models divide the MIM's draw by mf instead, so a line with mf was written for
+# those models and is refused here.
 def copies(params, line):
+    if "mf" in params:
+        raise FoldError(f"the models divide mismatch by mult, not mf, so the copies' mismatch is unknown: {line}")
     m = number(params.get("m", "1"))
     if "mult" in params and number(params["mult"]) != m:
         raise FoldError(f"m and mult differ, so the copies' mismatch is unknown: {line}")

@@ -57,9 +57,28 @@ def test_copies_given_with_m_add_up():
     assert params(folded)["m"] == "3" and params(folded)["mult"] == "3"
 
 
+def test_mim_group_carries_mult():
+    units = [f"X{index} A B {MIM} w=1.1 l=1.1" for index in range(8)]
+    [folded] = devices(fold(netlist(*units)))
+    values = params(folded)
+    assert values["m"] == values["mult"] == "8"
+    assert "mf" not in values
+    assert values["w"] == values["l"] == "1.1"
+
+
+def test_mos_group_keeps_mult():
+    units = [f"X{index} A G B VSS {NFET} w=0.42 l=4" for index in range(4)]
+    [folded] = devices(fold(netlist(*units)))
+    values = params(folded)
+    assert values["m"] == values["mult"] == "4"
+    assert "mf" not in values
+
+
 @pytest.mark.parametrize("line", [f"X0 A {NFET}", f"X0 A G B VSS {NFET} w= l=4", f"X0 A G B VSS {NFET} w=0.42 l=4 C",
                                   f"X0 A G B VSS {NFET} w=abc l=4", "Cw0 A 1e-15", "Q0 A B C npn",
-                                  f"X0 A G B VSS {NFET} w=0.42 l=4 m=2 mult=1"])
+                                  f"X0 A G B VSS {NFET} w=0.42 l=4 m=2 mult=1",
+                                  f"X0 A B {MIM} w=1.1 l=1.1 m=8 mult=4", f"X0 A B {MIM} w=1.1 l=1.1 m=8 mf=8",
+                                  f"X0 A B {MIM} w=1.1 l=1.1 m=8 mult=8 mf=8", f"X0 A B {MIM} w=1.1 l=1.1 mf=2"])
 def test_garbled_line_fails(line):
     with pytest.raises(FoldError):
         fold(netlist(line))
