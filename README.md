@@ -89,6 +89,13 @@ before any simulation. `make sim` prints the frequency in MHz, the duty cycle in
 standby currents in uA and the netlist that it used, and fails only when the simulation fails; the
 800 uA limit holds at tt alone, so it judges no row. `make help` lists the targets.
 
+The make targets, the tests and the scripts that signoff starts for the benches all run the first
+`python3` on the path (the chip image's pyenv Python 3.11, or Debian's Python 3.13 when /usr/bin
+comes first), and only the drawing runs `PYTHON_EXE`. `.ci/run` (through .ci/install) installs
+numpy and pytest for that Python where they are missing, with pip, or with apt-get as python3-numpy
+and python3-pytest when the Python is externally managed, as Debian's is. Run `make` with the same
+path as `.ci/run`, so that the targets find what it installed.
+
 ## Using it
 
 | Command | What it does |
@@ -109,7 +116,7 @@ The project needs these tools, which the machine image provides:
 - `signoff`, the sign-off command. It judges every row of the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (`signoff/pending`).
 - ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng.so`), and Icarus Verilog 13.
 - KLayout's Python module in the image's EDA Python (`PYTHON_EXE`), for the drawing.
-- Python 3 with numpy, and pytest for the tests (`.ci/run` installs both where they are missing). The datasheet's plots use matplotlib, outside CI.
+- Python 3 with numpy, and pytest for the tests (`.ci/run` installs both where they are missing, for whichever `python3` comes first). The datasheet's plots use matplotlib, outside CI.
 
 ## Datasheet
 
