@@ -60,16 +60,5 @@ echo "freq_mhz = $&freq_mhz"
 echo "clock_from = $&tfirst"
 echo "clock_to = $&tlast"
 wrdata clock.dat v(clk)
-
-* EN LOW
-* The imbalance is taken off first. Held against a stopped ring it leaves a
-* tail of about 100 nA and trapezoidal ringing in i(vdd) for hundreds of ns.
-alterparam imbalance=0
-reset
-alter ven dc = 0
-tran 0.5n 60n
-meas tran idd_off avg i(vdd) from=30n to=60n
-let idd_off_ua = -idd_off*1e6
-echo "idd_off_ua = $&idd_off_ua"
 .endc
 .end

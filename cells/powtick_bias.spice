@@ -73,7 +73,7 @@ XKA VA SD KS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 * a diode of diode_units unit sources, less flat_units units of the reference (0.625 uA each). The unit
 * current is 1.20 uA at tt, within 3% of the earlier bias, and the flat share of 1.25 uA in 11 uA
 * moves only the cold drift points.
-* flat_units must be 1 or more; for no subtraction XSUB and XSUBB are removed.
+* flat_units must be 1 or more. For no subtraction XSUB1 to XSUB4 and the boost's XSUBB are removed.
 .param out_units=10 flat_units=2 diode_units=9 stack=4
 * PO against P2: 5.856 mV um over 190 and 152 um2 is 0.64 mV, 0.43% at gm/I of 6.7 /V
 XPO PO VP VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=6.8 m={out_units} mult={out_units} ad=0.81 as=0.81 pd=6.18 ps=6.18

@@ -94,8 +94,8 @@ def test_stopped_runs_take_only_the_breakpoints_own_interruptions():
 # MAKE SIM SUMMARY
 
 RUN = ("macro tt coarse=16.0 fine=8.0 temp=27.0: vsup=1.8, tfirst=4.1e-08, tlast=1.2e-07, idd=-0.00055612, "
-       "idd_ua=556.12, freq_mhz=255.87, clock_from=4.1e-08, clock_to=1.2e-07, idd_off=-6.01e-09, "
-       "idd_off_ua=0.00601, duty_pct=49.31, clk_freq_mhz=255.9")
+       "idd_ua=556.12, freq_mhz=255.87, clock_from=4.1e-08, clock_to=1.2e-07, duty_pct=49.31, "
+       "clk_freq_mhz=255.9")
 STANDBY = ("standby tt coarse=16.0 fine=8.0 temp=27.0: vsup=1.8, tfirst=1.03e-08, tlast=1.43e-08, "
            "running_mhz=247.17, standby=-4.77e-09, settled=1.36e-05, standby_settle_us=13.6, standby_ua=0.00477")
 NOTE = ("Not a sign-off. Schematic of powtick_bias, powtick_cml2cmos, sky130_fd_sc_hd__dlclkp_1, "
