@@ -125,6 +125,14 @@ trim: check-trim-args layout-netlist
 check-trim-args:
 	@$(PYTHON) tools/trim_record.py --corner "$(CORNER)" --fref "$(FREF)" --win-cycles "$(WIN_CYCLES)" --check
 
+# FINE CODE READINGS
+# Outside CI. Three fine codes at coarse 14, tt, read 20 ns and 5 us after they are set on
+# a running ring and from their own operating point, without mismatch and for sample 24,
+# recorded in runs/settle/settle.txt
+.PHONY: settle-compare
+settle-compare: $(CORE_GDS) $(CORE_NETLIST)
+	sh runs/settle/run.sh
+
 # MONTE CARLO TRIM
 # Outside CI. The trim bench with 30 mismatch samples at tt, ss and ff, each sample's
 # codes, error, duty and fine steps recorded in runs/montecarlo, failed samples too
@@ -132,6 +140,17 @@ J ?= 6
 .PHONY: montecarlo
 montecarlo: $(CORE_GDS) $(CORE_NETLIST)
 	$(PYTHON) tools/montecarlo_record.py --corners tt,ss,ff --samples 30 --jobs $(J)
+
+# MIM GROUP MISMATCH
+# Outside CI. A MIM unit and a group of eight with 30 mismatch samples at tt, recorded in
+# runs/mim/mim_group.txt
+MIM_GROUP_RUN = signoff sim runs/mim/mim.toml mim_group --corner tt --samples 30 -j 2 --out build/mim/run
+.PHONY: mim-group
+mim-group:
+	@{ echo '$$ $(MIM_GROUP_RUN)'; echo "commit $$(git rev-parse HEAD)"; \
+	for file in benches/mim_group.sp runs/mim/mim.toml; do echo "$$file $$(git hash-object $$file)"; done; \
+	$(MIM_GROUP_RUN) 2>&1; echo "exit $$?"; } > runs/mim/mim_group.txt; \
+	tail -n 1 runs/mim/mim_group.txt | grep -qx "exit 0"
 
 # MODEL
 # The model bench's block runs at each corner, joined into the committed parameter table
@@ -158,4 +177,6 @@ help:
 	@echo "make crossings                        the blocks' shortest benches at the crossings, into runs/crossings"
 	@echo "make flow                             trim logic through the stock OpenROAD flow"
 	@echo "make montecarlo                       trim with 30 mismatch samples, outside CI"
+	@echo "make mim-group                        MIM unit and group of eight, 30 mismatch samples at tt, into runs/mim"
+	@echo "make settle-compare                   three fine codes read 20 ns and 5 us after setting and from their own operating point, into runs/settle"
 	@echo "make help                             this list"
