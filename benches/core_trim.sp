@@ -68,7 +68,7 @@ let code_fine = best%16
 echo "code_coarse = $&code_coarse"
 echo "code_fine = $&code_fine"
 set supply = "$&vsup"
-set fused_stop = 125n
+set fused_stop = 130n
 set fused_edges = 9
 let trial = best
 source benches/code_fused.ngs

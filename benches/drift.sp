@@ -66,7 +66,7 @@ echo "trim_code = $&trim_code"
 * the trim itself at 27 C and 1.8 V.
 * A new transient starts a new plot, so what crosses points is kept in variables.
 set best_code = "$&best"
-set fused_stop = 125n
+set fused_stop = 130n
 set fused_edges = 9
 set trim_freq = 0
 set worst = 0

@@ -43,10 +43,11 @@ XLOAD clk vdd 0 clk_load
 save v(clk) v(vdd)
 * Every fine code at coarse 6, 14 and 25, each read as a fused part holds it: a run of
 * its own from the operating point with the code in place, eight periods from 80 ns
+* (down to 150 MHz, which coarse 25 nears at ss)
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
-set fused_stop = 130n
+set fused_stop = 150n
 set fused_edges = 9
 foreach coarse 6 14 25
   foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -73,7 +73,7 @@ echo "code_fine = $&code_fine"
 set kept_coarse = "$&code_coarse"
 set kept_fine = "$&code_fine"
 set supply = "$&vsup"
-set fused_stop = 125n
+set fused_stop = 130n
 set fused_edges = 9
 
 * EVERY FINE CODE AT THE KEPT COARSE CODE, FUSED
