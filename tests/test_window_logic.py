@@ -1,5 +1,6 @@
 """The window logic in ngspice's d_cosim with ideal clocks: one window and the time-out."""
 
+import os
 import shutil
 from pathlib import Path
 
@@ -57,4 +58,33 @@ def test_rtl_that_does_not_compile_fails(tmp_path):
     image = tmp_path / "broken.vvp"
     with pytest.raises(spice.SpiceError, match="iverilog exited"):
         icarus.build_image(image, [str(broken)])
+    assert not image.exists()
+
+
+# ICARUS VERSION
+
+def fake_iverilog(folder, text):
+    """A folder holding an iverilog whose -V prints text, for the front of PATH."""
+    folder.mkdir()
+    script = folder / "iverilog"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_icarus_13_passes():
+    assert icarus.check_version() == shutil.which("iverilog")
+
+
+@pytest.mark.parametrize("text", ["Icarus Verilog version 12.0 (stable) ()",
+                                  "Icarus Verilog version 14.0 (devel) ()",
+                                  "iverilog: unknown option"])
+def test_other_or_unread_icarus_version_fails(tmp_path, monkeypatch, text):
+    folder = fake_iverilog(tmp_path / "bin", text)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(spice.SpiceError, match="Icarus Verilog 1[24]|no Icarus Verilog version"):
+        icarus.check_version()
+    image = tmp_path / "window_cosim.vvp"
+    with pytest.raises(spice.SpiceError):
+        icarus.build_image(image)
     assert not image.exists()

@@ -94,7 +94,10 @@ The make targets, the tests and the scripts that signoff starts for the benches 
 comes first), and only the drawing runs `PYTHON_EXE`. `.ci/run` (through .ci/install) installs
 numpy and pytest for that Python where they are missing, with pip, or with apt-get as python3-numpy
 and python3-pytest when the Python is externally managed, as Debian's is. Run `make` with the same
-path as `.ci/run`, so that the targets find what it installed.
+path as `.ci/run`, so that the targets find what it installed. ngspice's d_cosim and the logic
+benches need the image's Icarus Verilog 13 (/usr/local/bin), while Debian's Icarus 12 sits in
+/usr/bin. `.ci/run` puts the first Icarus 13 on the path ahead of it, and the project's benches stop
+with that reason when the first `iverilog` is another version.
 
 ## Using it
 
