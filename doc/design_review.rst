@@ -381,8 +381,10 @@ Review of the third revision
        3 sigma over four banks, so every step fits 0.4 to 0.8% only for a tt
        first step of 0.60 to 0.63%.
      - serious
-     - The unit is to be built for the step's window (larger plates in
-       series, the tt step near 0.61%, every added fF counted).
+     - The unit is to be built for the step's window (the tt step near
+       0.61%, every added fF counted). Larger plates in series were dropped
+       (35), and the 2.6% comes from the kit's per-device MIM model, while
+       the models that the sign-off simulates draw 0.38% a unit (33).
      - Later work on the bank; fine_step row.
    * - 32
      - Thirty samples of the range, bias and standby benches with a trim
@@ -392,3 +394,72 @@ Review of the third revision
        sampled only at the corner where it binds on a 120 ns bench, and the
        standby run lets the ring die and the timestep grow.
      - CI time in the README's table.
+
+Review of the matched bias
+--------------------------
+
+The cells, benches and records as they stood after the bias was matched, and
+the plan for the bank, were read against the kit's model files. The matched
+bias itself held on reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Read from the kit's per-device model files, cap_mim_m3_1 divides its
+       mismatch by mf and never reads mult, so a group of eight MIM units
+       written m=8 mult=8 would draw one unit's 2.6% for its whole value.
+     - serious in those files; does not hold for the models that the
+       sign-off simulates
+     - No change of key. signoff supplies the kit's combined continuous
+       models, in which cap_mim_m3_1 declares mult and divides its draw of
+       0.47% um by sqrt(wc lc mult), 0.38% for the 1.1 um unit. Written with
+       mf, a group would keep one unit's draw there. The fold keeps m and
+       mult on every group, refuses a line with mf, and states beside the
+       fold which key each model reads. doc/failure-mim-group-mismatch.rst
+       has both model sets.
+     - tests/test_fold.py (groups of MIM and MOS units fold to m and mult;
+       mf fails). ``make mim-group``: a unit 0.430% and a group of eight
+       0.135% sigma over mean, 30 samples at tt (runs/mim/mim_group.txt).
+   * - 34
+     - The trim bench read each fine code 20 ns after setting it on the
+       running ring, before a released plate settles, so steps that release
+       bits read high and a negative step followed a large one (sample 24 at
+       tt: 1.325% and -0.188% at coarse 14, FINE 10 to 12).
+     - serious
+     - The trim bench reads every FINE code at the kept coarse code, and with
+       it the kept code's error, duty and current, each from a run of its own
+       from the operating point with the code in place, eight periods from
+       80 ns. The drift bench's 27 C trim and the core's trim are judged by
+       the same reading, and the fine sweep uses it for every code. The
+       search keeps its short windows.
+     - trim_error, duty, fine_step and trim27_error rows, core_trim_error,
+       in CI 61d2fec. The three readings of three codes are in
+       doc/failure-fine-code-reading.rst (``make settle-compare``).
+   * - 35
+     - A unit of two plates in series keeps its value but loses about a
+       quarter of the step to the midpoint's parasitic and the larger
+       switched plate, and its midpoint has no DC path.
+     - serious
+     - No unit is built in series. With the combined models' MIM mismatch
+       of 0.38% a unit (33), the 7-to-8 step spreads about 3% of a step at
+       3 sigma over four banks, so the unit needs no larger plate for its
+       mismatch.
+     - Later work on the bank; fine_step row.
+   * - 36
+     - With the distribution's Python first on the path, ``.ci/run`` stopped
+       at once, because pip refuses to install into an externally managed
+       environment.
+     - moderate
+     - ``.ci/run`` installs numpy and pytest for whichever python3 comes
+       first: with pip, or with apt-get as the distribution's packages when
+       that Python is externally managed. The README's set-up says which
+       Python each command uses.
+     - CI 61d2fec, a ``.ci/run`` of a clean clone with /usr/bin first on
+       the path and an empty HOME, 1610 s (the README's CI time).

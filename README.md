@@ -36,22 +36,24 @@ window and the model bench's transistor run) run on the extracted core (see Draw
 bias, converter and kit cells as schematic. The loopgain, lock-up, bias, bias_op and cml2cmos benches
 run their blocks from the schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high resistor
 and capacitor corners, and ff is 1.98 V and 125 C with low ones. Every figure below was printed by
-`.ci/run` of commit 0ee3c4c on a clean clone with an empty HOME ("CI 0ee3c4c"), which ended with
-SIGNOFF OPEN for the macro, its one failing row (fine_step) on the pending list, and SIGNOFF PASS for
-the drawn core.
+`.ci/run` of commit 61d2fec on a clean clone with an empty HOME and /usr/bin first on the path
+("CI 61d2fec"), which ended with SIGNOFF OPEN for the macro, its one failing row (fine_step) on the
+pending list, and SIGNOFF PASS for the drawn core. The kept code, its duty and every fine step at the
+kept coarse code are read as a fused part holds them, each from a run of its own that starts at the
+operating point with the code in place.
 
 | Figure | tt | ss | ff | Limit | Netlist |
 |---|---|---|---|---|---|
-| Frequency error after trim, 5 mismatch samples (%) | 0.10 to 0.39 | 0.03 to 0.33 | 0.04 to 0.17 | 0.5 | extracted |
+| Frequency error after trim, 5 mismatch samples (%) | 0.14 to 0.32 | 0.15 to 0.31 | 0.007 to 0.18 | 0.5 | extracted |
 | Trimmed code (coarse), 5 samples | 14 | 3 to 4 | 22 to 23 | | extracted |
-| Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.7 to 50.3 | 49.1 to 51.0 | 49.9 to 50.5 | 47 to 53 (stretch 48.5 to 51.5) | extracted |
-| Single fine steps at the trimmed coarse code, 5 samples (%) | 0.31 to 0.87 | 0.40 to 0.88 | 0.22 to 0.80 | 0.4 to 0.8, pending | extracted |
-| Error of the 27 C, 1.8 V trim (%) | 0.18 | 0.07 | 0.24 | 0.5 | extracted |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.43 | 3.53 | 3.72 | 8 (stretch 4) | extracted |
+| Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.7 to 50.4 | 49.1 to 51.0 | 49.9 to 50.5 | 47 to 53 (stretch 48.5 to 51.5) | extracted |
+| Single fine steps at the trimmed coarse code, 5 samples (%) | 0.37 to 0.82 | 0.44 to 0.89 | 0.29 to 0.74 | 0.4 to 0.8, pending | extracted |
+| Error of the 27 C, 1.8 V trim (%) | 0.13 | 0.26 | 0.18 | 0.5 | extracted |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.48 | 3.33 | 3.79 | 8 (stretch 4) | extracted |
 | Supply current at code 16,8, logic idle (uA) | 579 | | | 800 | extracted |
 | Supply current with EN low, settled, 30 samples at tt and 5 at ss and ff (uA) | 0.0043 to 0.0052 | 0.0013 | 3.4 to 4.0 | 0.1 at tt (own row) | extracted |
 | Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.55 to 0.88 | 0.64 to 1.05 | 0.45 to 0.76 | 2 | extracted |
-| Window count error against the model's count at code 16,8 (counts) | 0.52 (94 counts) | 0.05 (78 counts) | 0.02 (115 counts) | 2 | extracted, logic in Icarus |
+| Window count error against the model's count at code 16,8 (counts) | 0.51 (94 counts) | 0.05 (78 counts) | 0.001 (115 counts) | 2 | extracted, logic in Icarus |
 | Model against transistors at the model's trimmed code (%) | 0.004 (code 13,5) | 0.07 (code 0,11) | 0.08 (code 23,1) | 1 | model and extracted |
 | Period jitter, an estimate from .noise (ps) | 7.01 | 6.56 | 7.76 | printed only | model |
 | Frequency at code 0,0 and 31,15 at 27 C (MHz) | 337.6 and 157.7 | 278.9 and 128.7 | 419.0 and 201.5 | | extracted |
@@ -62,14 +64,20 @@ the drawn core.
 | Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | schematic |
 | Bias start-up (us); loop gain; bias current with the reference (uA) | 0.76 to 0.92; 0.29; 47 to 59 | 0.88 to 1.10; 0.29; 44 to 55 | 0.58 to 0.73; 0.29; 51 to 66 | 2; 0.8 | schematic |
 | Converter alone: duty over 5 samples (%); current (uA) | 49.8 to 50.4; 124 to 128 | 49.6 to 50.8; 86 to 88 | 50.1 to 50.5; 197 to 203 | 48.5 to 51.5; 130 at tt (own rows) | schematic |
-| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.89; 0; 0 | | | 1; 0; 0 | RTL |
+| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.77; 0; 0 | | | 1; 0; 0 | RTL |
 | Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | RTL |
 
 The 30-sample trim run of `make montecarlo` (runs/montecarlo/20261221T192833Z.txt, commit 396465b,
 12522 s of CPU) met the trim error and duty limits in every sample: error 0.03 to 0.39% at tt, 0.02
 to 0.41% at ss and 0.001 to 0.39% at ff, duty 48.58 to 51.27%, 48.06 to 51.61% and 48.77 to
-51.14%. Its single fine steps ran from -0.21 to 1.32%, which the bank's redesign is to bring into
-0.4 to 0.8%.
+51.14%. That record was taken before the reading was mended, and its figures are not comparable
+with CI's. Every code was read 20 ns after it was set on the running ring, so a released bottom
+plate had not settled (doc/failure-fine-code-reading.rst), and its single fine steps
+of -0.21 to 1.32% carry that error. It has not been run again since. The fine sweep of `make fine-sweep`
+(runs/fine/fine_sweep.txt) was taken again with each code read from its own operating point
+(commit d274990): over coarse 6, 14 and 25 at tt, ss and ff its first steps run 0.54 to 0.94% and its
+last 0.22 to 0.57%, every one positive. The record that commit 1b3f128 replaced read each code
+on the running ring.
 
 
 ## Setting up
@@ -135,7 +143,7 @@ from the extracted core or the schematic. Its tables in doc/data are written by
 | Block | File | Contents |
 |---|---|---|
 | powtick_stage | cells/powtick_stage.spice | Input pair (W = 30 um, L = 0.25 um), cross-coupled pair (W = 64 um, L = 0.25 um), 1.82 kOhm res_high_po loads, start-up hold device |
-| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.20 uA at tt (bias_op bench, CI 0ee3c4c, schematic): 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
+| powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.20 uA at tt (bias_op bench, CI 61d2fec, schematic): 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
 | powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 16 / R_B, about 8.9 uA at tt from the voltage on R_B in a development operating point) whose copies into the ring are sized for matching, output less a flat share of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
 | powtick_capbank | cells/powtick_capbank.spice | 42 fixed and 15 switched MIM units of 1.1 um with bottom-plate NMOS switches |
 | powtick_core | cells/powtick_core.spice, drawn by layout/powtick_core.py | Two stages with crossed feedback, two steering blocks, four banks; VBN, VBC and HOLD come from the bias |
@@ -146,7 +154,7 @@ from the extracted core or the schematic. Its tables in doc/data are written by
 The SPICE view of `powtick` holds the analog blocks and the kit cells of the clock path. Its ports are
 VDD, VSS, IREF, EN, COARSE (C4 to C0), FINE (F3 to F0), GATE (the logic's busy, which opens the clock
 gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws 4.3 to 5.2 nA at tt once it has settled, 13.7 us after EN falls (standby
-bench, 30 samples, CI 0ee3c4c).
+bench, 30 samples, CI 61d2fec).
 
 ## Drawn core
 
@@ -175,8 +183,8 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 
 | Bench | Deck | Rows |
 |---|---|---|
-| trim | benches/trim.sp, search in benches/trim_search.ngs | trim_error, duty, fine_step (every single step at the kept coarse code); prints the supply current at the kept code |
-| drift | benches/drift.sp | trim27_error, drift |
+| trim | benches/trim.sp, search in benches/trim_search.ngs, fused reading in benches/code_fused.ngs | trim_error, duty, fine_step (every single step at the kept coarse code); prints the supply current at the kept code |
+| drift | benches/drift.sp, with the trim's search and fused reading | trim27_error, drift |
 | startup | benches/startup.sp, early end in benches/startup_steady.ngs | startup |
 | macro | benches/macro.sp | idd, and `make sim` |
 | window | benches/window.py | window_tt, window |
@@ -194,11 +202,20 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 | flow | benches/flow.py, flow/ | flow_setup, flow_hold, flow_route |
 | production_trim, outside CI (`make trim`) | benches/production_trim.py, benches/trim_cosim.sv, runs/trim/trim.toml | none, recorded in runs/trim |
 | fine_sweep, outside CI (`make fine-sweep`) | benches/fine_sweep.sp, runs/fine/fine.toml | none, recorded in runs/fine |
+| settle_compare, outside CI (`make settle-compare`) | benches/settle_compare.sp, runs/settle/settle.toml | none, recorded in runs/settle |
+| mim_group, outside CI (`make mim-group`) | benches/mim_group.sp, runs/mim/mim.toml | mim_unit_spread, mim_group_spread (stretch), recorded in runs/mim |
 | montecarlo, outside CI (`make montecarlo`) | the trim bench with 30 samples at tt, ss and ff, tools/montecarlo_record.py | none, recorded in runs/montecarlo |
 
-Codes are changed with `alter` while one transient is stopped and resumed, so the ring keeps running
-between trials. The trim, drift, range, sweep, macro and window benches start the ring from a held
-imbalance at the operating point with EN high. The startup bench raises EN from a disabled macro and
+The trim search changes codes with `alter` while one transient is stopped and resumed, so the ring
+keeps running between its windows, and reads each code 20 ns after setting it. A bottom plate that a
+code releases is then still near VSS, so such a reading is not what a fused part holds
+(doc/failure-fine-code-reading.rst). The figures that the rows judge are therefore read as a fused
+part holds them: the kept code and every FINE code at the kept coarse code (trim bench), the 27 C
+trim and its eight points (drift bench), the core's trim (core_trim bench) and every code of the fine
+sweep each run from their own operating point with EN high and the code in place
+(benches/code_fused.ngs), and eight periods of CLK are read from 80 ns. The trim, drift, range,
+range_end, sweep, macro and window benches start the ring from a held imbalance at the operating
+point with EN high. The startup bench raises EN from a disabled macro and
 goes through the start-up hold. It ends at 0.85, 1.0 or 1.4 us when CLK is already steady there (two
 10-cycle windows 175 ns apart within 0.25%), and otherwise runs to 2.5 us, so that a ring that never
 starts reads as the run's length. The lock-up ladder starts five copies of the ring at code 31 plus 0
@@ -241,18 +258,27 @@ each corner from runs of the extracted core with its bias and converter load (co
 supplies, a sampled run of 24 copies of the steering, the load and the bank, 24 sampled runs of the
 bias into the ring's unit sources, and the stage's `.noise`), then runs the whole macro at the
 model's trimmed code and prints the agreement. `make params` writes the same fits at tt, ss and ff
-into powtick/params.csv, which the population and the window bench read.
+into powtick/params.csv, which the population and the window bench read. The model bench still
+steps its ring codes on the running ring (15 ns of settling, 45 ns after a toggle of bit 4), and two
+of its readings (0,0 after 6,15, and 31,0 after 25,15) follow a release of every fine bit, which
+reads about 0.1% fast at tt (doc/failure-fine-code-reading.rst). Its fits have not been moved to
+the fused reading. The transistor run that the model row compares with starts from its own
+operating point.
 `python3 -m powtick.model population --parts 2000 --seed 7` (`make population`) draws process
 between the corners and mismatch from the sampled spreads, runs the search with window
 quantization and prints the post-trim yield. It also prints each corner's untrimmed spread at code
 16,0, and with `--sampled build/montecarlo` (which `make population` adds once `make montecarlo`
 has run) the transistors' spread at the same code from the sampled trim runs beside it.
 
-In CI 0ee3c4c the agreement was 0.004% at tt, 0.07% at ss and 0.08% at ff, and the jitter estimate
-6.6 to 7.8 ps. The population of 2000 parts (runs/montecarlo/population_20261221.txt, 3.2 s of CPU)
-had every part within 0.5% after trim (worst 0.48%) and within 8% of drift (worst 4.41%). Its
-untrimmed spread at code 16,0 is 1.01% at tt, 0.82% at ss and 0.83% at ff, against 0.60%, 0.66% and
-0.56% over the 30 samples of the trim record, so the model draws the wider mismatch of the two.
+In CI 61d2fec the agreement was 0.004% at tt, 0.07% at ss and 0.08% at ff, and the jitter estimate
+6.6 to 7.8 ps. The population of 2000 parts on the parameter table of `make params` at commit
+4c45aa4 (runs/montecarlo/population_20261222.txt, 2.0 s of CPU, with `--sampled` on CI 61d2fec's
+trim runs) had every part within 0.5% after trim (worst 0.48%) and within 8% of drift (worst
+4.41%). Its untrimmed spread at code 16,0 is 1.18% at tt, 0.99% at ss and 1.07% at ff, against
+0.60%, 0.68% and 0.47% over CI 61d2fec's five trim samples at each corner, so the model draws the
+wider mismatch of the two. The table's sampled bank spreads come from the model bench's readings on
+the running ring, which at ff sit on floating bottom plates (2.38% a unit against 0.43% at tt), and
+that widens the model's ff spread.
 
 ## Production trim
 
@@ -290,46 +316,51 @@ window cannot resolve the 0.5% row. The 160-cycle default is there for that reas
 
 ## CI time
 
-`.ci/run` checks the tools, installs numpy and pytest where they are missing, and runs `make test`:
-the core is drawn, extracted and folded, then `signoff run` on both configurations and the project's
-tests run side by side. CI 0ee3c4c took 1111 s (18.5 minutes) on 8 cores with nothing else running:
-852 s for the rows, 254 s for the planted faults, and the drawn core's configuration and the 452
-tests beside them. The table gives each bench's runs in that CI, from the times of each run's files,
-with at most eight single-threaded runs at once.
+`.ci/run` checks the tools, installs numpy and pytest for the python3 that comes first on the path
+where they are missing, puts Icarus 13 ahead of the distribution's, and runs `make test`: the core
+is drawn, extracted and folded, then `signoff run` on both configurations and the project's tests
+run side by side. CI 61d2fec took 1610 s (26.8 minutes) on 8 cores: 1333 s for the rows, 270 s for
+the planted faults, and the drawn core's configuration and the 476 tests beside them. One further
+single-threaded development run (`make settle-compare`) shared the machine throughout. The trim
+bench's readings from each code's own operating point took its runs from 1.3 to 2.2 minutes (CI
+0ee3c4c, 1111 s in all with nothing else running) to 4.6 to 5.2. The table gives each bench's runs
+in CI 61d2fec, from the times of each run's files, with at most eight single-threaded runs at once.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| trim | 15 (3 corners, 5 samples) | 1.3 to 2.2 | 26.4 |
-| startup | 6 (3 corners, 2 temperatures) | 1.9 to 4.0 | 15.6 |
-| range_end | 60 (30 samples at ss and at ff) | 0.15 to 0.27 | 10.9 |
-| window | 3 | 3.4 to 3.7 | 10.5 |
-| standby | 40 (30 samples at tt, 5 at ss and at ff) | 0.23 to 0.28 | 9.8 |
-| model | 3 | 2.5 to 3.0 | 8.0 |
-| cml2cmos | 18 | 0.3 to 1.3 | 7.3 |
-| drift | 3 | 1.8 to 1.9 | 5.6 |
-| sweep (FINE 0) | 3 | 1.1 to 1.3 | 3.6 |
-| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.10 to 0.13 | 3.6 |
-| flow (up to 4 cores) | 1 | 2.8 | 2.8 |
-| bias, range, bias_op, macro, loopgain, logic | 104 | under 0.35 | 3.8 |
+| trim | 15 (3 corners, 5 samples) | 4.6 to 5.2 | 71.7 |
+| startup | 6 (3 corners, 2 temperatures) | 2.2 to 4.5 | 18.5 |
+| standby | 40 (30 samples at tt, 5 at ss and at ff) | 0.27 to 0.43 | 13.8 |
+| window | 3 | 4.1 to 4.7 | 13.2 |
+| range_end | 60 (30 samples at ss and at ff) | 0.15 to 0.24 | 11.0 |
+| model | 3 | 2.8 to 3.0 | 8.7 |
+| cml2cmos | 18 | 0.3 to 1.3 | 8.6 |
+| drift | 3 | 2.6 to 3.1 | 8.5 |
+| sweep (FINE 0) | 3 | 1.5 to 1.8 | 5.0 |
+| lockup | 30 (3 corners, 2 temperatures, 5 samples) | 0.14 to 0.18 | 4.7 |
+| flow (up to 4 cores) | 1 | 3.2 | 3.2 |
+| bias, range, bias_op, macro, loopgain, logic | 104 | under 0.35 | 4.4 |
 
-The `.ci/run` of commit b6dc136 before it (1650 s) gave the same figures but the ring current's
-spread, whose one sample at ss then found its operating point only through ngspice's transient
-fallback, and failed one test, which ran `make help` as a sub-make of `make test`; both were mended
-in 0ee3c4c.
+The `.ci/run` of commit d274990 before it (1877 s, with development runs sharing the machine and
+/usr/bin first on the path) gave the same transistor figures but failed the window and logic rows
+and the planted logic fault, because the distribution's Icarus 12 came first on the path and the
+d_cosim shim and the RTL need Icarus 13. Commit 61d2fec puts Icarus 13 ahead in the test command, and
+the benches refuse another Icarus by name.
 
 ## Open findings
 
 The pending list (`signoff/pending`) holds the fine_step row and the three findings behind it, which
 the bank's and the steering's redesign is to mend:
 
-- fine_step: the row reads every single step at the trimmed coarse code, and the drawn bank's steps
-  run from -0.21 to 1.32% over the 30-sample trim record. They fall along the code, and a negative
-  step follows a larger one where an off plate has not recharged.
-- fine_step_nonuniform: single steps fall from about 0.75% at FINE 0 to about 0.4% at FINE 15 on the
-  extracted core, while the schematic's have no trend. The drawn bank's bottom plates couple to each
-  other (doc/failure-bank-plate-coupling.rst).
-- bank_spread_ff: at ff and 125 C the off units' floating bottom plates sit at a leakage-set voltage
-  and spread the bank's steps by about 5%.
+- fine_step: the row reads every single step at the trimmed coarse code, each code from its own
+  operating point. In CI 61d2fec the steps ran 0.37 to 0.82% at tt, 0.44 to 0.89% at ss and 0.29
+  to 0.74% at ff, 43 of 225 outside 0.4 to 0.8%, and every step was positive.
+- fine_step_nonuniform: the steps fall along the code, from 0.69 to 0.81% at FINE 0 to 0.41 to
+  0.52% at FINE 14 at tt and ss, and from 0.64 to 0.67% to 0.30 to 0.37% at ff (CI 61d2fec), while
+  the schematic's have no trend. The drawn bank's bottom plates couple to each other
+  (doc/failure-bank-plate-coupling.rst).
+- bank_spread_ff: at ff and 125 C the off units' floating bottom plates sit at a leakage-set
+  voltage, and the model bench's sampled bank units spread 2.38% a unit against 0.43% at tt.
 - steer_bit4_switch: bit 4's switches are as small as bit 0's, so the 15 to 16 step is short and a
   bit 4 toggle disturbs the ring for about 15 ns.
 

@@ -12,9 +12,13 @@ The trim logic counts CLK through a clock gate and a divide-by-4 prescaler in a 
 cycles, and a successive-approximation search picks the code at test. The code is then fused and
 selected with FUSE_SEL, so the search runs only at test.
 
-Every figure below names the run that printed it. "CI 0ee3c4c" is the `.ci/run` of commit 0ee3c4c
+Every figure below names the run that printed it. "CI 61d2fec" is the `.ci/run` of commit 61d2fec
 on a clean clone, and "montecarlo" is the 30-sample trim record runs/montecarlo/20261221T192833Z.txt
-(commit 396465b). Each figure also names its netlist:
+(commit 396465b). CI reads the trimmed code and every fine code at the trimmed coarse code as a
+fused part holds them, each from a run of its own that starts at the operating point with the code
+in place. The montecarlo record was taken before that reading: it read each code 20 ns after setting
+it on the running ring, before a released bottom plate had settled, so its figures are not
+comparable with CI's. Each figure also names its netlist:
 
 - "Extracted core" means the drawn core extracted with Magic (capacitance only), with the bias,
   converter and kit cells as schematic. Every bench that simulates the whole macro ran this way.
@@ -72,21 +76,21 @@ each corner at the other end of temperature, and the range bench runs every corn
 
 Min and max are taken over every corner, temperature and mismatch sample that the bench ran. Typ is
 the tt corner: its one run, or the median of its runs where tt has several (samples, or both ends of
-temperature). All figures come from CI 0ee3c4c unless a row
+temperature). All figures come from CI 61d2fec unless a row
 names the montecarlo record.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Netlist |
 |---|---|---|---|---|---|---|---|
-| Frequency after trim | Searched at each corner's own supply and temperature, 5 mismatch samples | 255.34 | 255.64 | 256.99 | MHz | | Extracted core |
-| Error after trim | As above, against 256 MHz | 0.03 | 0.15 | 0.39 | % | at most 0.5 | Extracted core |
-| Error after trim, 30 samples | As above, 30 mismatch samples at each corner, montecarlo | 0.001 | 0.19 | 0.41 | % | at most 0.5 | Extracted core |
-| Error of the 27 C trim (drift bench) | Searched at 27 C and 1.8 V, no mismatch | 0.07 | 0.18 | 0.24 | % | at most 0.5 | Extracted core |
-| Drift after the 27 C trim | Worst of 8 points over 1.62 to 1.98 V and -40 to 125 C | 3.43 | 3.43 | 3.72 | % | at most 8 (stretch 4) | Extracted core |
-| Largest rise after the 27 C trim | Over the same 8 points | +0.51 | +0.51 | +1.00 | % | | Extracted core |
-| Largest fall after the 27 C trim | Over the same 8 points | -3.72 | -3.43 | -3.43 | % | | Extracted core |
-| Duty cycle at CLK | At the trimmed code, 5 mismatch samples | 49.07 | 50.05 | 50.96 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
-| Duty cycle at CLK, 30 samples | As above, 30 mismatch samples at each corner, montecarlo | 48.06 | 49.97 | 51.61 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
-| Single fine step | Each step FINE k to k+1 at the trimmed coarse code, 5 mismatch samples | 0.22 | 0.59 | 0.88 | % | 0.4 to 0.8, pending | Extracted core |
+| Frequency after trim | Searched at each corner's own supply and temperature, 5 mismatch samples | 255.21 | 255.62 | 256.82 | MHz | | Extracted core |
+| Error after trim | As above, against 256 MHz | 0.007 | 0.16 | 0.32 | % | at most 0.5 | Extracted core |
+| Error after trim, 30 samples | As above, 30 mismatch samples at each corner, montecarlo, each code read 20 ns after it was set | 0.001 | 0.19 | 0.41 | % | at most 0.5 | Extracted core |
+| Error of the 27 C trim (drift bench) | Searched at 27 C and 1.8 V, no mismatch | 0.13 | 0.13 | 0.26 | % | at most 0.5 | Extracted core |
+| Drift after the 27 C trim | Worst of 8 points over 1.62 to 1.98 V and -40 to 125 C | 3.33 | 3.48 | 3.79 | % | at most 8 (stretch 4) | Extracted core |
+| Largest rise after the 27 C trim | Over the same 8 points | +0.45 | +0.45 | +0.98 | % | | Extracted core |
+| Largest fall after the 27 C trim | Over the same 8 points | -3.78 | -3.48 | -3.33 | % | | Extracted core |
+| Duty cycle at CLK | At the trimmed code, 5 mismatch samples | 49.11 | 49.92 | 50.95 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
+| Duty cycle at CLK, 30 samples | As above, 30 mismatch samples at each corner, montecarlo, each code read 20 ns after it was set | 48.06 | 49.97 | 51.61 | % | 47 to 53 (stretch 48.5 to 51.5) | Extracted core |
+| Single fine step | Each step FINE k to k+1 at the trimmed coarse code, each code from its own operating point, 5 mismatch samples | 0.29 | 0.54 | 0.89 | % | 0.4 to 0.8, pending | Extracted core |
 | Frequency at code 0 | 27 C | 278.9 | 337.6 | 419.0 | MHz | | Extracted core |
 | Frequency at code 511 | 27 C | 128.7 | 157.7 | 201.5 | MHz | | Extracted core |
 | Coarse range | Code 0 over code 511, 27 C | 2.08 | 2.14 | 2.17 | | at least 1.9 | Extracted core |
@@ -97,19 +101,19 @@ names the montecarlo record.
 | Hold release | EN to the release of the start-up hold, as above | 430 | 656 | 967 | ns | | Extracted core |
 | First edge | Hold release to the first CLK edge, as above | 5.4 | 7.2 | 16.9 | ns | | Extracted core |
 | Supply current | tt only, code 16,8 (236.4 MHz), logic idle | | 579 | | uA | at most 800 | Extracted core |
-| Supply current at the trimmed code | Each corner's own supply and temperature, clock gate and prescaler running, 5 mismatch samples | 422 | 600 | 876 | uA | | Extracted core |
+| Supply current at the trimmed code | Each corner's own supply and temperature, clock gate and prescaler running, 5 mismatch samples | 422 | 601 | 878 | uA | | Extracted core |
 | Supply current with EN low | Settled after EN falls on a running macro, 30 samples at tt and 5 at ss and ff | 0.0013 | 0.0049 | 3.96 | uA | at most 0.1 at tt | Extracted core |
-| Window count against the model's count | One 1.6 us window at code 16,8 (WIN_CYCLES 16), logic in Icarus | 0.02 | 0.52 | 0.52 | counts | at most 2 | Extracted core |
+| Window count against the model's count | One 1.6 us window at code 16,8 (WIN_CYCLES 16), logic in Icarus | 0.001 | 0.51 | 0.51 | counts | at most 2 | Extracted core |
 | Period jitter | Estimate from the stage's .noise, not a transient noise run | 6.56 | 7.01 | 7.76 | ps | printed only | Model |
 | Model against transistors | Frequency at the model's trimmed code, whole macro on transistors | 0.004 | 0.004 | 0.08 | % | at most 1 | Model and extracted core |
 
 The window bench takes the model's count from the error model's nominal part of the corner
 (powtick/params.csv) at the corner's temperature and supply. The counts were 94 at tt, 78 at ss and
-115 at ff, against 94.52, 77.95 and 114.99 from the model.
+115 at ff, against 94.51, 77.96 and 115.00 from the model.
 
 The worst duty cycle of the 30-sample record (48.06%, ss sample 29) misses the stretch limit, and so
-do ss samples 30 (48.45%) and 6 (51.61%). The five samples of CI 0ee3c4c and the drift (3.72% at ff,
-125 C and 1.62 V) meet their stretch limits. The single fine steps miss 0.4 to 0.8% at every corner
+do ss samples 30 (48.45%) and 6 (51.61%), read 20 ns after the code was set. The five samples of CI
+61d2fec and the drift (3.79% at ff, 125 C and 1.62 V) meet their stretch limits. The single fine steps miss 0.4 to 0.8% at every corner
 and stand on the pending list until the bank is redesigned.
 
 ### Design margins
@@ -196,7 +200,7 @@ We use it to check a fused part.
 
 The error after trim in the table above comes from the trim bench. It runs the same search order on
 the transistors but measures each trial's frequency in ngspice instead of counting it. The search
-logic itself runs in the logic bench on model parts, where in CI 0ee3c4c it landed within 0.89 fine
+logic itself runs in the logic bench on model parts, where in CI 61d2fec it landed within 0.77 fine
 steps of the best code over every case.
 
 `make trim FREF=10e6` runs the procedure above on transistors: the search logic in d_cosim with
@@ -210,14 +214,14 @@ cycles for the trim.
 ## Supply current
 
 At tt, 27 C and code 16,8 the macro draws 579 uA with the logic idle and CLK loading its eight
-flip-flops (macro bench, CI 0ee3c4c). At each corner's trimmed code, with the clock gate and the
-prescaler running as during a trim, it draws 594 to 602 uA at tt, 422 to 431 uA at ss and 868 to
-876 uA at ff (trim bench, 5 samples each), so the maximum over the corners is 876 uA at ff, 1.98 V
+flip-flops (macro bench, CI 61d2fec). At each corner's trimmed code, with the clock gate and the
+prescaler running as during a trim, it draws 596 to 604 uA at tt, 422 to 431 uA at ss and 870 to
+878 uA at ff (trim bench, 5 samples each), so the maximum over the corners is 878 uA at ff, 1.98 V
 and 125 C. The 800 uA limit holds at tt only.
 
 With EN low the current settles within 13.7 us after EN falls, to 4.3 to 5.2 nA at tt (30 samples),
 1.3 nA at ss and 3.4 to 4.0 uA at ff (5 samples each), so the standby maximum is 3.96 uA at ff and
-125 C, where leakage sets it (standby bench, CI 0ee3c4c). The blocks' own benches give the spread over
+125 C, where leakage sets it (standby bench, CI 61d2fec). The blocks' own benches give the spread over
 the corners:
 
 - The bias draws 44 to 66 uA including the 20 uA reference.
@@ -230,7 +234,7 @@ counter does not toggle once the part is trimmed.
 
 | Part | Area | Source |
 |---|---|---|
-| Drawn core (ring, current switches, capacitor banks) | 111.0 x 131.9 um (14,634 um2) | Bounding box of the drawn core, CI 0ee3c4c |
+| Drawn core (ring, current switches, capacitor banks) | 111.0 x 131.9 um (14,634 um2) | Bounding box of the drawn core, CI 61d2fec |
 | Trim logic | 7570 um2 of cells, in a core about 145 um square | Stock OpenROAD flow, a development run |
 
 The bias, converter, clock gate and prescaler are not drawn yet, so the macro's whole area is not
@@ -241,10 +245,11 @@ copies 494 um2, the VBN diode 242 um2 and the flat share 54 um2), which its draw
 
 - Jitter from a transient noise run. ngspice has no periodic noise analysis, so the period jitter
   above is an estimate from .noise.
-- The population in a CI run. The population of 2000 parts (runs/montecarlo/population_20261221.txt)
-  had every part within 0.5% after trim (worst 0.48%) and within 8% of drift (worst 4.41%).
+- The population in a CI run. The population of 2000 parts (runs/montecarlo/population_20261222.txt,
+  on the parameter table of commit 4c45aa4) had every part within 0.5% after trim (worst 0.48%) and
+  within 8% of drift (worst 4.41%).
 - A whole production trim on transistors with the default 160-cycle windows. The recorded run at
   160 cycles was stopped after its first window.
-- The trim logic's placed area in a CI run. The area above is from a development run; CI 0ee3c4c
+- The trim logic's placed area in a CI run. The area above is from a development run; CI 61d2fec
   ran the flow with 1.84 ns of setup slack, 0.12 ns of hold slack and no route violation.
 - Single fine steps within 0.4 to 0.8%, which wait for the bank's redesign.
