@@ -15,7 +15,7 @@ FINE := $(word 2,$(subst $(comma), ,$(CODE)))
 # The drawn core's files, which both configurations read
 CORE_GDS := build/layout/powtick_core.gds
 CORE_NETLIST := build/extracted/powtick_core.folded.spice
-CORE_CELLS := cells/powtick_core.spice cells/powtick_stage.spice cells/powtick_steer.spice cells/powtick_capbank.spice
+CORE_CELLS := cells/powtick_core.spice cells/powtick_stage.spice cells/powtick_steer.spice cells/powtick_capbank.spice cells/powtick_keeper.spice
 
 .PHONY: sim sweep test pytest signoff check-sim-args layout layout-netlist layout-gds layout-png help
 .DELETE_ON_ERROR:

@@ -42,13 +42,13 @@ XLOAD clk vdd 0 clk_load
 .control
 save v(clk) v(vdd)
 * Every fine code at coarse 6, 14 and 25, each read as a fused part holds it: a run of
-* its own from the operating point with the code in place, eight periods from 80 ns
-* (down to 150 MHz, which coarse 25 nears at ss)
+* its own from the operating point with the code in place, sixteen periods from 80 ns
+* (down to about 170 MHz, which coarse 25 nears at ss)
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
-set fused_stop = 150n
-set fused_edges = 9
+set fused_stop = 200n
+set fused_edges = 17
 foreach coarse 6 14 25
   foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let trial = $coarse*16 + $fine

@@ -6,6 +6,7 @@ VDD vdd 0 {vdd}
 IREF 0 iref 20u
 RIREF iref 0 10meg
 XBIAS iref vdd vbn vbc hold vdd 0 powtick_bias
+XKB vbn vbk vdd 0 powtick_keeper
 * Inputs held near the ring's output common mode
 VCM cm 0 {vdd-0.15}
 * Fine code 8 on every bank
@@ -17,22 +18,22 @@ VFINE fh 0 {vdd}
 * gm_L R_L = 1 - Z(no latch)/Z(latch) at low frequency.
 XT0 0 0 0 0 0 vbn vbc tp0 tl0 vdd 0 powtick_steer
 XS0 cm cm op0 on0 tp0 tl0 0 vdd 0 powtick_stage
-XBP0 op0 fh 0 0 0 0 powtick_capbank
-XBN0 on0 fh 0 0 0 0 powtick_capbank
+XBP0 op0 fh 0 0 0 vbk vdd 0 powtick_capbank
+XBN0 on0 fh 0 0 0 vbk vdd 0 powtick_capbank
 IP0 0 op0 dc 0 ac 0.5
 IN0 0 on0 dc 0 ac 0.5 180
 
 XT16 vdd 0 0 0 0 vbn vbc tp16 tl16 vdd 0 powtick_steer
 XS16 cm cm op16 on16 tp16 tl16 0 vdd 0 powtick_stage
-XBP16 op16 fh 0 0 0 0 powtick_capbank
-XBN16 on16 fh 0 0 0 0 powtick_capbank
+XBP16 op16 fh 0 0 0 vbk vdd 0 powtick_capbank
+XBN16 on16 fh 0 0 0 vbk vdd 0 powtick_capbank
 IP16 0 op16 dc 0 ac 0.5
 IN16 0 on16 dc 0 ac 0.5 180
 
 XT31 vdd vdd vdd vdd vdd vbn vbc tp31 tl31 vdd 0 powtick_steer
 XS31 cm cm op31 on31 tp31 tl31 0 vdd 0 powtick_stage
-XBP31 op31 fh 0 0 0 0 powtick_capbank
-XBN31 on31 fh 0 0 0 0 powtick_capbank
+XBP31 op31 fh 0 0 0 vbk vdd 0 powtick_capbank
+XBN31 on31 fh 0 0 0 vbk vdd 0 powtick_capbank
 IP31 0 op31 dc 0 ac 0.5
 IN31 0 on31 dc 0 ac 0.5 180
 
@@ -41,8 +42,8 @@ IN31 0 on31 dc 0 ac 0.5 180
 XTX vdd 0 0 0 0 vbn vbc tpx vdd vdd 0 powtick_steer
 XSX cm cm opx onx tpx tlx 0 vdd 0 powtick_stage
 RTLX tlx 0 1g
-XBPX opx fh 0 0 0 0 powtick_capbank
-XBNX onx fh 0 0 0 0 powtick_capbank
+XBPX opx fh 0 0 0 vbk vdd 0 powtick_capbank
+XBNX onx fh 0 0 0 vbk vdd 0 powtick_capbank
 IPX 0 opx dc 0 ac 0.5
 INX 0 onx dc 0 ac 0.5 180
 
@@ -60,10 +61,10 @@ RTLA2 tla2 0 1g
 XTA3 vdd 0 0 0 0 vbn vbc tpa3 vdd vdd 0 powtick_steer
 XSA3 a2n a2p a3p a3n tpa3 tla3 0 vdd 0 powtick_stage
 RTLA3 tla3 0 1g
-XBA1P a1p fh 0 0 0 0 powtick_capbank
-XBA1N a1n fh 0 0 0 0 powtick_capbank
-XBA2P a2p fh 0 0 0 0 powtick_capbank
-XBA2N a2n fh 0 0 0 0 powtick_capbank
+XBA1P a1p fh 0 0 0 vbk vdd 0 powtick_capbank
+XBA1N a1n fh 0 0 0 vbk vdd 0 powtick_capbank
+XBA2P a2p fh 0 0 0 vbk vdd 0 powtick_capbank
+XBA2N a2n fh 0 0 0 vbk vdd 0 powtick_capbank
 
 .control
 ac dec 40 1meg 100g

@@ -202,7 +202,12 @@ XLOAD rtop 0 0 sky130_fd_pr__res_high_po w={load_w} l={load_l}
 * BANK
 * Node held near the ring's common mode; 256 MHz test signal
 VBANK node 0 dc {vdd - 0.2} ac 1
-XBANK node bf3 bf2 bf1 bf0 0 powtick_capbank
+XBANK node bf3 bf2 bf1 bf0 vbk vdd 0 powtick_capbank
+VDD vdd 0 {vdd}
+IREF 0 iref 20u
+RIREF iref 0 10meg
+XBIAS iref vdd vbn vbc hold vdd 0 powtick_bias
+XKB vbn vbk vdd 0 powtick_keeper
 VBF3 bf3 0 0
 VBF2 bf2 0 0
 VBF1 bf1 0 0
@@ -245,7 +250,7 @@ def sampled_deck(env, header, load_w, load_l):
         lines.append(f"VTL{copy} tl{copy} 0 {tail:.3f}")
         lines.append(f"XR{copy} rtop{copy} 0 0 sky130_fd_pr__res_high_po w={load_w} l={load_l}")
         lines.append(f"VR{copy} rtop{copy} 0 0.2")
-        lines.append(f"XB{copy} node{copy} bf3 bf2 bf1 bf0 0 powtick_capbank")
+        lines.append(f"XB{copy} node{copy} bf3 bf2 bf1 bf0 vbk vdd 0 powtick_capbank")
         lines.append(f"VB{copy} node{copy} 0 dc {vdd - 0.2} ac 1")
     copies = "\n".join(lines)
 
@@ -273,6 +278,7 @@ IREF 0 iref 20u
 RIREF iref 0 10meg
 VEN en 0 {vdd}
 XBIAS iref en vbn vbc hold vdd 0 powtick_bias
+XKB vbn vbk vdd 0 powtick_keeper
 VC4 c4 0 0
 VC3 c3 0 0
 VC2 c2 0 0
@@ -396,8 +402,9 @@ RCP cm_src inp 1k
 RCN cm_src inn 1k
 XT c4 c3 c2 c1 c0 vbn vbc tp tl vdd 0 powtick_steer
 XS inp inn op on tp tl 0 vdd 0 powtick_stage
-XBP op f3 f2 f1 f0 0 powtick_capbank
-XBN on f3 f2 f1 f0 0 powtick_capbank
+XBP op f3 f2 f1 f0 vbk vdd 0 powtick_capbank
+XBN on f3 f2 f1 f0 vbk vdd 0 powtick_capbank
+XKB vbn vbk vdd 0 powtick_keeper
 * Differential test current: the noise referred to it is the stage's own noise current
 ITEST on op dc 0 ac 1
 

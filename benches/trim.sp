@@ -44,7 +44,7 @@ XLOAD clk vdd 0 clk_load
 .tran 50p 2u 0 50p
 
 .control
-save v(clk) v(vdd) i(vdd)
+save v(clk) v(vdd) i(vdd) v(xdut.xcore.xb1p_p0a)
 let target = 256e6
 let settle = 20n
 let span = 40n
@@ -73,13 +73,13 @@ echo "code_fine = $&code_fine"
 set kept_coarse = "$&code_coarse"
 set kept_fine = "$&code_fine"
 set supply = "$&vsup"
-set fused_stop = 130n
-set fused_edges = 9
+set fused_stop = 170n
+set fused_edges = 17
 
 * EVERY FINE CODE AT THE KEPT COARSE CODE, FUSED
 * Each code runs from its own operating point. The kept code's run also gives the
 * duty, read from clock.dat by the post script, and the supply current, both over
-* its eight periods with the clock gate and the prescaler running as in a trim. A
+* its sixteen periods with the clock gate and the prescaler running as in a trim. A
 * step beside a code that does not run is printed as 0, which fails the row.
 set previous = 0
 set kept_freq = 0
@@ -103,6 +103,17 @@ foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "fine_step_pct = $&fine_step_pct"
   end
   set previous = "$&f"
+
+  * OFF PLATE
+  * Bit 0's bottom plate in the bank on S1P, with every unit off
+  if $fine = 0
+    let off_plate_v = -1
+    if f > 0
+      meas tran plate_avg avg v(xdut.xcore.xb1p_p0a) from=$&tfirst to=$&tlast
+      let off_plate_v = plate_avg
+    end
+    echo "off_plate_v = $&off_plate_v"
+  end
   if $fine = $kept_fine
     set kept_freq = "$&f"
     set kept_from = "$&tfirst"

@@ -32,11 +32,31 @@ the ring:
   added to each of the four ring nodes in 16 steps, gives f(0)/f - 1 of 0.540
   to 0.565% for each 2.2 fF. The ring itself is linear in its node capacitance.
 
-Fix, not made yet. Find the couplings in the extracted netlist by drawing
-trial banks, then route each bottom plate clear of the other bits' plates and
-lines and keep VSS between the bits' buses, so that a plate couples to ground
-rather than to another plate. An off plate then keeps a fixed share of
-its unit whatever the code, and the steps fall only as 1/C, about 10% over the
-range. Until then the finding stays on the pending list (fine_step_nonuniform).
-The model follows the measured bend with its fine_bend parameter, so the model
-row and the window row are not affected.
+Fix. The bank was redrawn so that no plate line passes another bit's plate.
+Every switched unit has its own bottom plate, its own switch and its own
+keeper, and all fifteen sit in one row at the bottom of the bank (bits 3, 2, 3,
+1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3 from left to right). Each plate's line drops
+straight from the plate through its keeper's drain to its switch's drain, with
+a VSS shield on second metal between every two lines, so every unit sees the
+same wiring. There are no bit buses on the plate side any more: the bits meet
+only at the switches' gates (F0 to F3). The fixed units share one sheet of
+third metal above the switched row, tied to VSS down both sides of the bank,
+clear of the switched plates.
+
+From the extraction of the redrawn core (``make layout-netlist``,
+build/extracted/powtick_core.folded.spice), each switched plate carries 1.330
+to 1.336 fF of wiring, and the largest capacitance between two plates of
+different bits is 0.092 fF, between neighbours in the row. Summed over one
+bank, bit 3's plates couple to bit 2's by 0.73 fF, to bit 1's by 0.37 fF and to
+bit 0's by 0.18 fF, against 3.4, 1.9 and 0.9 fF (B0 to B2) before. A
+neighbour's coupling acts as part of a plate's capacitance to ground whenever
+one of the two is on and the other off, so it moves a step by at most about
+2% of a unit.
+
+With the redrawn bank (and its keepers, fixed MIM of 27 units) the fine sweep
+of coarse 14, each code from its own operating point (development runs on
+the bank's changes uncommitted on 61d2fec, not kept) fell from about 0.60 to
+0.52% at tt, 0.75 to 0.65% at ss and 0.48 to 0.42% at ff, where 1/C alone takes
+about 8% off. Neighbouring steps scatter by up to 0.18% at ff (0.544% next to
+0.367%), the size of the reading's own scatter of about 0.05% a reading with
+eight periods at 50 ps steps; the two were not separated.

@@ -20,9 +20,12 @@ INV_P_W, INV_N_W = 0.84, 0.42
 COARSE_BITS = 5
 BIT_UNITS = (1, 2, 4, 8, 16)  # unit sources steered by each COARSE bit
 MIM_W = 1.1
-BANK_FIXED = 42
+BANK_FIXED = 27
 FINE_BITS = 4
-BANK_SWITCH_W = [0.42, 0.84, 1.68, 3.36]
+UNIT_SWITCH_W, UNIT_SWITCH_L = 0.42, 0.15
+KEEPER_W, KEEPER_L = 0.42, 0.5
+KEEPER_BIAS_W, KEEPER_BIAS_FINGERS = 8.4, 10
+KEEPER_SOURCE_L = 16
 
 # DRAWING CHOICES
 PATTERN = "ABBAABBA"  # pairs of fingers of the input pair and of the latch, A and B the two devices
@@ -163,7 +166,7 @@ class Canvas:
 class Row:
     """NMOS fingers on one diffusion, each gate contacted below the row (pads=-1) or above it (+1)."""
 
-    def __init__(self, canvas, x0, y0, w, l, strips, gates, pads=-1, strip_width=0.29):
+    def __init__(self, canvas, x0, y0, w, l, strips, gates, pads=-1, strip_width=0.29, implant="nsdm", pad_gap=0.275):
         assert len(strips) == len(gates) + 1
         self.canvas, self.w, self.l, self.pads, self.y0 = canvas, w, l, pads, y0
         self.strip_width = max(strip_width, 0.54 - l)
@@ -171,11 +174,11 @@ class Row:
         self.width = len(gates) * pitch + self.strip_width
         self.x0, self.x1 = x0, x0 + self.width
         canvas.rect("diff", x0, y0, self.x1, y0 + w)
-        canvas.rect("nsdm", x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y0 + w + 0.125)
+        canvas.rect(implant, x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y0 + w + 0.125)
         self.strips = [(snap(x0 + self.strip_width / 2 + j * pitch), net) for j, net in enumerate(strips)]
         for x, _ in self.strips:
             canvas.contact_strip(x, y0, y0 + w)
-        self.pad_y = snap(y0 - 0.275 if pads < 0 else y0 + w + 0.275)
+        self.pad_y = snap(y0 - pad_gap if pads < 0 else y0 + w + pad_gap)
         self.gates = []
         for i, net in enumerate(gates):
             left = x0 + self.strip_width + i * pitch
@@ -325,127 +328,138 @@ def draw_stage(canvas, x0, y0):
 # CAPACITOR BANK
 
 UNIT_PITCH_X, UNIT_PITCH_Y = 2.58, 2.93  # bottom plates 1.2 apart (capm.2b)
-BANK_ROWS = 5  # the switched block's three rows and one row of fixed units on either side
+BANK_COLS = 2 ** FINE_BITS - 1  # the switched row holds every switched unit
+# Switched row from left to right, symmetric about the centre, with each bit's second moment near
+# its count's share
+SWITCHED_ROW = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 
 
-def bank_shape(units):
-    cols = max(5, -(-units // BANK_ROWS))
-    cols += 1 - cols % 2
-    return BANK_ROWS, cols
+def bank_plan(fixed):
+    """Rows of fixed units above the switched row, and the places in them left empty."""
+    rows = -(-fixed // BANK_COLS)
+    spare = rows * BANK_COLS - fixed
+    if sorted(SWITCHED_ROW) != sorted(bit for bit in range(FINE_BITS) for _ in range(2 ** bit)):
+        raise DrawingError("the switched row does not hold 2^k units of every bit k")
+    middle = BANK_COLS // 2
+    empty = ([middle] if spare % 2 else []) + [middle + side * k for k in range(1, spare // 2 + 1) for side in (-1, 1)]
+    return rows, sorted(empty)
 
 
-def bank_plan(rows, cols, fixed):
-    """{(row, column): bottom plate net}, None where the place stays empty."""
-    r0, c0 = rows // 2, cols // 2
-    plan = {(r, c): "VSS" for r in range(rows) for c in range(cols)}
-    plan[r0, c0] = "B0"
-    for dc in (-1, 1):
-        plan[r0, c0 + dc] = "B1"
-    for dr, dc in ((-1, 0), (1, 0), (0, -2), (0, 2)):
-        plan[r0 + dr, c0 + dc] = "B2"
-    for dr in (-1, 1):
-        for dc in (-2, -1, 1, 2):
-            plan[r0 + dr, c0 + dc] = "B3"
-    spare = rows * cols - fixed - (2 ** FINE_BITS - 1)
-    if spare < 0 or spare % 2:
-        raise DrawingError(f"{fixed} fixed units do not fit a {rows} x {cols} bank")
-    far = sorted(((r - r0) ** 2 + (c - c0) ** 2, r, c) for (r, c), net in plan.items() if net == "VSS" and (r, c) < (r0, c0))
-    for _, r, c in reversed(far[-spare // 2:] if spare else []):
-        plan[r, c] = plan[rows - 1 - r, cols - 1 - c] = None
-    return plan
+def draw_unit_switch(canvas, xc, y, gate_x):
+    """Switch of one unit, drain strip on xc, gate pad above and led on m1 to gate_x."""
+    c = canvas
+    c.rect("diff", xc - 0.145, y, xc + 0.58, y + UNIT_SWITCH_W)
+    c.rect("nsdm", xc - 0.27, y - 0.125, xc + 0.705, y + UNIT_SWITCH_W + 0.125)
+    for x in (xc, xc + 0.435):
+        c.contact_strip(x, y, y + UNIT_SWITCH_W)
+    gate = xc + 0.22
+    pad_y = snap(y + UNIT_SWITCH_W + 0.275)
+    c.rect("poly", gate - UNIT_SWITCH_L / 2, y - 0.13, gate + UNIT_SWITCH_L / 2, pad_y)
+    c.poly_contact(gate, pad_y)
+    c.square("npc", gate, pad_y, 0.37)
+    c.hwire("m1", gate, gate_x, pad_y, 0.23)
+    return {"source": xc + 0.435, "pad_y": pad_y}
+
+
+def draw_unit_keeper(canvas, xc, y):
+    """Keeper of one unit, drain strip on xc, gate pad below."""
+    c = canvas
+    c.rect("diff", xc - 0.145, y, xc + 0.93, y + KEEPER_W)
+    c.rect("psdm", xc - 0.27, y - 0.125, xc + 1.055, y + KEEPER_W + 0.125)
+    for x in (xc, xc + 0.785):
+        c.contact_strip(x, y, y + KEEPER_W)
+    gate = xc + 0.395
+    pad_y = snap(y - 0.36)  # poly contact to p diffusion 0.235 (licon.9)
+    c.rect("poly", gate - KEEPER_L / 2, pad_y, gate + KEEPER_L / 2, y + KEEPER_W + 0.13)
+    c.poly_contact(gate, pad_y)
+    c.square("npc", gate, pad_y, 0.37)
+    return {"source": xc + 0.785, "pad_y": pad_y}
 
 
 def draw_bank(canvas, x0, y0):
     c = canvas
-    rows, cols = bank_shape(BANK_FIXED + 2 ** FINE_BITS - 1)
-    plan = bank_plan(rows, cols, BANK_FIXED)
-    r0, c0 = rows // 2, cols // 2
-    block = range(c0 - 2, c0 + 3)
+    rows, empty = bank_plan(BANK_FIXED)
     f_y = {f"F{bit}": snap(y0 + 0.4 + 0.5 * bit) for bit in range(FINE_BITS)}
     tap_y = snap(max(f_y.values()) + 0.75)
-    switch_top = snap(tap_y + 0.17 + 0.3 + 0.44 + max(BANK_SWITCH_W))
-    b_y = {f"B{bit}": snap(switch_top + 0.8 + 0.5 * k) for k, bit in enumerate(range(FINE_BITS))}
-    vss_y = snap(max(b_y.values()) + 0.75)
-    ay = snap(vss_y + 1.3)  # lowest capm
-    ax = x0 + 1.8
-    cx = [snap(ax + col * UNIT_PITCH_X) for col in range(cols)]
-    cy = [snap(ay + r * UNIT_PITCH_Y) for r in range(rows)]
-    top_plate = cy[-1] + MIM_W + 0.14
-    top_vss = snap(top_plate + 0.6)
-
-    # UNITS
-    lines = {}
-    for (r, col), net in plan.items():
-        if net is None:
-            continue
-        x, y = cx[col], cy[r]
-        c.rect("m3", x - 0.14, y - 0.49, x + MIM_W + 0.14, y + MIM_W + 0.14)
-        c.rect("capm", x, y, x + MIM_W, y + MIM_W)
-        for vx in column(x + 0.14, x + MIM_W - 0.14, 0.2, 0.2):
-            for vy in column(y + 0.14, y + MIM_W - 0.14, 0.2, 0.2):
-                c.rect("via3", vx, vy, vx + 0.2, vy + 0.2)
-        if net == "VSS":
-            tx = snap(x + MIM_W / 2)
-            c.square("via2", tx, y - 0.3, 0.2)
-            if col in block and r > r0:
-                c.rect("m2", tx - 0.14, y - 0.485, tx + 0.14, top_vss)
-            else:
-                c.rect("m2", tx - 0.14, vss_y, tx + 0.14, y - 0.115)
-            continue
-        tx = snap(x + (1.0 if r == r0 else 0.1))
-        c.square("via2", tx, y - 0.3, 0.2)
-        lines.setdefault((tx, net), []).append(y)
-
-    # BOTTOM PLATE LINES
-    # One line for a column's outer rows and one for its middle row. They turn to first metal under the VSS bus.
-    turn = snap(ay - 0.49 - 0.2)
-    reach = {}
-    for (tx, net), ys in lines.items():
-        c.rect("m2", tx - 0.15, turn - 0.16, tx + 0.15, max(ys) - 0.115)
-        c.square("via1", tx, turn, 0.15)
-        c.vwire("m1", tx, turn + 0.03, b_y[net] - 0.03, 0.26)
-        c.square("via1", tx, b_y[net], 0.15)
-        reach.setdefault(net, []).append(tx)
-
-    # SWITCHES
-    # Each sits under a gap between two columns of the block, clear of the lines.
-    gaps = [snap(cx[col] + MIM_W + 0.14 + 0.6) for col in list(block)[:-1]]
-    order = [3, 1, 0, 2]
-    for gap, bit in zip(gaps, order):
-        width = BANK_SWITCH_W[bit]
-        row = Row(c, gap - 0.465, switch_top - width, width, SWITCH_L, [f"B{bit}", "VSS"], [f"F{bit}"], pads=-1)
-        drain, source = row.strips[0][0], row.strips[1][0]
-        c.vwire("m1", drain, row.top - 0.1, b_y[f"B{bit}"], 0.23)
-        c.via(drain, b_y[f"B{bit}"], "m1", "m2")
-        c.vwire("m1", source, row.top - 0.1, vss_y, 0.23)
-        c.via(source, vss_y, "m1", "m2")
-        row.gate_to(0, f_y[f"F{bit}"])
-        reach[f"B{bit}"].append(drain)
-    for net, xs in reach.items():
-        c.hwire("m2", min(xs) - 0.03, max(xs) + 0.03, b_y[net], 0.3)
+    switch_y = snap(tap_y + 0.17 + 0.3)
+    keeper_y = snap(switch_y + UNIT_SWITCH_W + 1.3)
+    well_low = snap(keeper_y - 0.18 - 0.45)
+    ntap_y = snap(keeper_y + KEEPER_W + 0.3 + 0.17)
+    well_high = snap(ntap_y + 0.17 + 0.18)
+    ay = snap(well_high + 1.1)  # lowest capm
+    ax = snap(x0 + 3.2)
+    cx = [snap(ax + col * UNIT_PITCH_X) for col in range(BANK_COLS)]
+    cy = [snap(ay + r * UNIT_PITCH_Y) for r in range(rows + 1)]
     left, right = cx[0] - 0.14, cx[-1] + MIM_W + 0.14
-    tie = snap(cx[block[0]] - 0.74)
-    c.tap(tie - 0.4, tap_y - 0.17, gaps[-1] + 1.2, tap_y + 0.17)
-    c.square("mcon", tie, tap_y, 0.17)
-    c.vwire("m1", tie, tap_y - 0.1, vss_y, 0.23)
-    c.via(tie, vss_y, "m1", "m2")
+    box_right = snap(right + 3.2)
 
-    # SUPPLY AND NODE
-    c.hwire("m2", left, right, vss_y, 0.5)
-    c.hwire("m2", left, right, top_vss, 0.5)
-    for x in (x0 + 0.6, snap(right + 1.2)):
-        c.vwire("m2", x, vss_y, top_vss, 0.5)
-        c.hwire("m2", x, left if x < left else right, vss_y, 0.5)
-        c.hwire("m2", x, left if x < left else right, top_vss, 0.5)
-    node_y = snap(top_vss + 0.9)
+    # PLATES
+    # Each switched unit has its own bottom plate. The fixed units share one sheet of third metal,
+    # which comes down both sides, clear of the switched row, to the VSS line.
+    for col, x in enumerate(cx):
+        c.rect("m3", x - 0.14, ay - 0.49, x + MIM_W + 0.14, ay + MIM_W + 0.14)
+    legs = (snap(left - 1.6), snap(right + 1.6))  # capm to unrelated third metal 1.34 (capm.11)
+    c.rect("m3", legs[0] - 0.25, cy[1] - 0.14, legs[1] + 0.25, cy[-1] + MIM_W + 0.14)
+    for x in legs:
+        c.vwire("m3", x, tap_y, cy[1], 0.5)
+        c.via(x, tap_y, "m2", "m3")
+    for r, y in enumerate(cy):
+        for col, x in enumerate(cx):
+            if r == rows and col in empty:
+                continue
+            c.rect("capm", x, y, x + MIM_W, y + MIM_W)
+            for vx in column(x + 0.14, x + MIM_W - 0.14, 0.2, 0.2):
+                for vy in column(y + 0.14, y + MIM_W - 0.14, 0.2, 0.2):
+                    c.rect("via3", vx, vy, vx + 0.2, vy + 0.2)
+
+    # SWITCHES, KEEPERS AND PLATE LINES
+    # Every unit's line drops straight from its plate through its keeper's drain to its switch's
+    # drain, so each unit sees the same wiring and no line passes another bit's plate. A VSS
+    # shield runs between every two lines.
+    for col, bit in enumerate(SWITCHED_ROW):
+        xc = snap(cx[col] + MIM_W / 2)
+        gate_x = snap(xc + 0.85)
+        switch = draw_unit_switch(c, xc, switch_y, gate_x)
+        keeper = draw_unit_keeper(c, xc, keeper_y)
+        c.via(xc, ay - 0.3, "m2", "m3")
+        c.vwire("m2", xc, switch_y + UNIT_SWITCH_W / 2, ay - 0.3, 0.3)
+        for y in (switch_y + UNIT_SWITCH_W / 2, keeper_y + KEEPER_W / 2):
+            c.via(xc, y, "m1", "m2")
+        c.rect("li", switch["source"] - 0.085, tap_y, switch["source"] + 0.085, switch_y + 0.1)
+        c.rect("li", keeper["source"] - 0.085, keeper_y + KEEPER_W - 0.1, keeper["source"] + 0.085, ntap_y)
+        c.vwire("m1", gate_x, f_y[f"F{bit}"], switch["pad_y"], 0.23)
+        c.via(gate_x, f_y[f"F{bit}"], "m1", "m2")
+        vbk_y = keeper["pad_y"]
+    for col in range(BANK_COLS + 1):
+        x = snap(cx[0] - 0.74 + col * UNIT_PITCH_X)
+        c.vwire("m2", x, tap_y, ay - 0.6, 0.14)
+        c.via(x, tap_y, "li", "m2")
+
+    # WELL, TAPS AND BIAS LINES
+    c.rect("nwell", legs[0] - 1.0, well_low, legs[1] + 1.0, well_high)
+    c.tap(legs[0] - 0.6, ntap_y - 0.17, legs[1] + 0.6, ntap_y + 0.17, well=True)
+    c.tap(legs[0] - 0.6, tap_y - 0.17, legs[1] + 0.6, tap_y + 0.17)
+    c.hwire("m1", legs[0] - 0.6, legs[1] + 0.6, vbk_y, 0.23)
+    c.hwire("m2", x0, box_right, tap_y, 0.3)
+    ends = (snap(legs[0] - 0.6), snap(legs[1] + 0.6))
+    for x in ends:
+        c.via(x, ntap_y, "li", "m2")
+        c.via(x, vbk_y, "m1", "m2")
+    c.hwire("m2", x0, ends[0], ntap_y, 0.3)
+    c.hwire("m2", ends[1], box_right, ntap_y, 0.3)
+    c.hwire("m2", x0, ends[0], vbk_y, 0.3)
+    c.hwire("m2", ends[1], box_right, vbk_y, 0.3)
+
+    # NODE
+    node_y = snap(cy[-1] + MIM_W + 1.2)
     for x in cx:
         c.rect("m4", x + 0.185, ay + 0.185, x + MIM_W - 0.185, node_y)
     c.hwire("m4", cx[0] + 0.55, cx[-1] + 0.55, node_y, 0.8)
-    box_right = snap(right + 1.6)
     for net, y in f_y.items():
         c.hwire("m2", x0, box_right, y, 0.3)
-    return {"node": (cx[0] + 0.55, node_y, cx[-1] + 0.55), "F": f_y, "vss": (x0 + 0.6, vss_y, snap(right + 1.2)),
-            "box": (x0, y0, box_right, node_y + 0.6), "rows": rows, "cols": cols}
+    return {"node": (cx[0] + 0.55, node_y, cx[-1] + 0.55), "F": f_y, "vss": (x0, tap_y, box_right),
+            "vdd": (x0, ntap_y, box_right), "vbk": (x0, vbk_y, box_right),
+            "box": (x0, y0, box_right, node_y + 0.6), "rows": rows + 1, "cols": BANK_COLS}
 
 
 # CURRENT STEERING
@@ -753,7 +767,8 @@ PORTS = ["VBN", "VBC", "HOLD", "C4", "C3", "C2", "C1", "C0", "F3", "F2", "F1", "
 
 def draw_core(canvas):
     c = canvas
-    bottom = {"HOLD": 0.4, **{f"F{bit}": snap(0.9 + 0.5 * k) for k, bit in enumerate(reversed(range(FINE_BITS)))}}
+    bottom = {"HOLD": 0.4, **{f"F{bit}": snap(0.9 + 0.5 * k) for k, bit in enumerate(reversed(range(FINE_BITS)))},
+              "VBK": snap(0.9 + 0.5 * FINE_BITS)}
     steering = draw_steering(c, 0.0, snap(max(bottom.values()) + 0.3))
     buses, lines = steering["buses"], steering["lines"]
     middle = snap((steering["box"][0] + steering["box"][2]) / 2)
@@ -839,19 +854,23 @@ def draw_core(canvas):
             bank = banks[name]
             c.hwire("m2", vss_x, bank["vss"][0] if side < 0 else bank["vss"][2], bank["vss"][1], 0.5)
             c.via(vss_x, bank["vss"][1], "m2", "m3")
-        for k, (net, y) in enumerate(sorted(bottom.items())):
-            if net == "HOLD":
-                continue
+        feeds = [(net, y) for net, y in sorted(bottom.items()) if net != "HOLD"] + [("VDD", buses["VDD"])]
+        if side < 0:
+            left_feeds = {"VSS": vss_x, **{net: snap(edge + side * (1.5 + 0.8 * k)) for k, (net, _) in enumerate(feeds)}}
+        for k, (net, y) in enumerate(feeds):
             fx = snap(edge + side * (1.5 + 0.8 * k))
-            c.vwire("m3", fx, y, banks[pair[1]]["F"][net], 0.5)
+            reach = [bank_line(banks[name], net) for name in pair]
+            c.vwire("m3", fx, y, max(reach), 0.5)
             c.via(fx, y, "m2", "m3")
-            for name in pair:
-                c.hwire("m2", fx, edge, banks[name]["F"][net], 0.3)
-                c.via(fx, banks[name]["F"][net], "m2", "m3")
+            for name, line in zip(pair, reach):
+                c.hwire("m2", fx, edge, line, 0.3)
+                c.via(fx, line, "m2", "m3")
+
+    draw_keeper_bias(c, -13.0, snap(max(buses.values()) + 0.7), buses["VBN"], left_feeds)
 
     # BOTTOM
-    x_low = snap(min(banks["1N"]["box"][0], 0.0) - 6.0)
-    x_high = snap(max(banks["1P"]["box"][2], steering["box"][2]) + 6.0)
+    x_low = snap(min(banks["1N"]["box"][0], 0.0) - 7.0)
+    x_high = snap(max(banks["1P"]["box"][2], steering["box"][2]) + 7.0)
     for net, y in list(buses.items()) + list(bottom.items()):
         c.hwire("m2", x_low, x["HOLD"] if net == "HOLD" else x_high, y, 0.3 if net != "VSS" else 0.3)
     c.rect("boundary", x_low - 0.5, 0.0, x_high + 0.5, core_top)
@@ -864,6 +883,79 @@ def draw_core(canvas):
     for net in ("OUTP", "OUTN"):
         c.label("m3", net, x[net], spans[net][1])
     return {"box": (x_low - 0.5, 0.0, x_high + 0.5, core_top), "banks": banks, "stages": stages}
+
+
+def draw_long_nmos(canvas, x, y, w, l):
+    """NMOS with its channel running up: source contact at the bottom, drain at the top, gate pad on the right."""
+    c = canvas
+    gate_low = snap(y + 0.285)
+    top = snap(gate_low + l + 0.285)
+    c.rect("diff", x, y, x + w, top)
+    c.rect("nsdm", x - 0.125, y - 0.125, x + w + 0.125, top + 0.125)
+    c.rect("poly", x - 0.13, gate_low, x + w + 0.13, gate_low + l)
+    ends = {}
+    for name, cut in (("source", y + 0.06), ("drain", top - 0.23)):
+        xc = snap(x + w / 2)
+        c.rect("licon", xc - 0.085, cut, xc + 0.085, cut + 0.17)
+        c.rect("li", xc - 0.085, cut - 0.09, xc + 0.085, cut + 0.26)
+        c.rect("mcon", xc - 0.085, cut, xc + 0.085, cut + 0.17)
+        c.square("m1", xc, cut + 0.085, 0.23, 0.29)
+        ends[name] = (xc, snap(cut + 0.085))
+    pad = (snap(x + w + 0.6), snap(gate_low + 0.4))
+    c.rect("poly", x + w, pad[1] - 0.165, pad[0], pad[1] + 0.165)
+    c.poly_contact(*pad)
+    c.square("npc", pad[0], pad[1], 0.37)
+    return {"source": ends["source"], "drain": ends["drain"], "gate": pad, "top": top}
+
+
+def draw_keeper_bias(canvas, x0, y0, vbn_bus, feeds):
+    """VBK: a long unit source on VBN into a PMOS diode, with its supplies taken from the feeds beside it."""
+    c = canvas
+    vbn_y, vss_y = snap(y0), snap(y0 + 0.5)
+    source = draw_long_nmos(c, x0, snap(y0 + 1.0), UNIT_W, KEEPER_SOURCE_L)
+    drain_y = snap(source["top"] + 0.6)
+    pmos_y = snap(drain_y - 0.6 - 0.36 - 0.3 - KEEPER_BIAS_W)
+    vdd_y = snap(pmos_y - 0.7)
+    x, y = source["source"]
+    c.vwire("m1", x, vss_y, y, 0.23)
+    c.via(x, vss_y, "m1", "m2")
+    c.tap(x0 - 0.9, vss_y - 0.17, x0 + 0.6, vss_y + 0.17)
+    c.via(snap(x0 - 0.4), vss_y, "li", "m2")
+    # A second tap at the drain end keeps every point of the long diffusion within 15 um of one (LU.2)
+    c.tap(x0 - 0.95, source["top"] - 0.5, x0 - 0.45, source["top"])
+    c.square("mcon", x0 - 0.7, source["top"] - 0.25, 0.17)
+    c.square("m1", x0 - 0.7, source["top"] - 0.25, 0.29)
+    c.vwire("m1", x0 - 0.7, vss_y + 0.6, source["top"] - 0.25, 0.23)
+    c.via(x0 - 0.7, vss_y + 0.6, "m1", "m2")
+    c.vwire("m2", x0 - 0.7, vss_y, vss_y + 0.6, 0.3)
+    x, y = source["drain"]
+    c.vwire("m1", x, y, drain_y, 0.23)
+    c.via(x, drain_y, "m1", "m2")
+    x, y = source["gate"]
+    c.vwire("m1", x, vbn_y, y, 0.23)
+    c.via(x, vbn_y, "m1", "m2")
+    nets = ["VBK" if k % 2 == 0 else "VDD" for k in range(KEEPER_BIAS_FINGERS + 1)]
+    diode = Row(c, snap(x0 + 2.5), pmos_y, KEEPER_BIAS_W, KEEPER_L, nets, ["VBK"] * KEEPER_BIAS_FINGERS, pads=+1,
+                strip_width=0.4, implant="psdm", pad_gap=0.36)
+    for j, net in enumerate(nets):
+        diode.strip_to(j, drain_y if net == "VBK" else vdd_y)
+    c.hwire("m1", diode.gates[0][0], diode.gates[-1][0], diode.pad_y, 0.23)
+    c.tap(diode.x0, vdd_y - 0.17, diode.x1, vdd_y + 0.17, well=True)
+    c.via(snap(diode.x1 - 0.3), vdd_y, "li", "m2")
+    c.rect("nwell", diode.x0 - 0.5, vdd_y - 0.55, diode.x1 + 0.5, pmos_y + KEEPER_BIAS_W + 0.18)
+
+    # FEEDS
+    c.vwire("m3", x0 - 1.0, vbn_bus, vbn_y, 0.5)
+    c.via(x0 - 1.0, vbn_bus, "m2", "m3")
+    c.via(x0 - 1.0, vbn_y, "m2", "m3")
+    c.hwire("m2", x0 - 1.0, source["gate"][0], vbn_y, 0.3)
+    for net, y, right in (("VSS", vss_y, source["source"][0]), ("VBK", drain_y, diode.x1), ("VDD", vdd_y, diode.x1)):
+        c.via(feeds[net], y, "m2", "m3")
+        c.hwire("m2", feeds[net], right, y, 0.3)
+
+
+def bank_line(bank, net):
+    return {"VBK": bank["vbk"][1], "VDD": bank["vdd"][1]}.get(net) or bank["F"][net]
 
 
 def draw_bank_size():
