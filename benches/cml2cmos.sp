@@ -16,12 +16,15 @@ RIREF iref 0 10meg
 XBIAS iref en vbn vbc hold vddb 0 powtick_bias
 
 * RING OUTPUT
-* 256 MHz sines of 340 mV per side at 27 C behind the ring's 2.2 kOhm loads; the
-* swing scales with absolute temperature as the ring's does. VDIFF adds a
-* differential DC input for the offset sweep.
-.param swing = 0.34
-BSP sp 0 V = v(vdd) - {swing}*(temper+273.15)/300.15/2*(1 - sin(6.283185307*256e6*time))
-BSN sn 0 V = v(vdd) - {swing}*(temper+273.15)/300.15/2*(1 + sin(6.283185307*256e6*time))
+* 256 MHz sines behind 2.2 kOhm with the ring's least swing at every corner and
+* temperature. At coarse 31 and -40 C the extracted core's OUTP and OUTN swing 184 mV
+* peak to peak at ss, 189 mV at tt and 191 mV at ff (the macro bench's deck at code
+* 31,0 with both outputs read from 100 to 200 ns, a development run on 61d2fec).
+* The tops stay at VDD, about 45 mV above the ring's, which leaves the pair the least
+* headroom. VDIFF adds a differential DC input for the offset sweep.
+.param swing = 0.184
+BSP sp 0 V = v(vdd) - {swing}/2*(1 - sin(6.283185307*256e6*time))
+BSN sn 0 V = v(vdd) - {swing}/2*(1 + sin(6.283185307*256e6*time))
 VDIFF sp spd 0
 RSP spd inp 2.2k
 RSN sn inn 2.2k

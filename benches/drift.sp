@@ -99,6 +99,22 @@ foreach point 1 2 3 4 5 6 7 8 9
     if change > $worst
       set worst = "$&change"
     end
+
+    * CLOCK FOR THE DUTY
+    * Each point writes its own CLK file and read interval for the post script. A
+    * point whose ring did not run prints -1 for both ends, and the post script then
+    * reads its duty as the last level of CLK (0 or 100%), which fails the row.
+    let clock_from = -1
+    let clock_to = -1
+    if f > 0
+      let clock_from = tfirst
+      let clock_to = tlast
+    end
+    wrdata drift_clock_{$point}.dat v(clk)
+    echo "clock_temp_$point = $temp_now"
+    echo "clock_vdd_$point = $supply"
+    echo "clock_from_$point = $&clock_from"
+    echo "clock_to_$point = $&clock_to"
   end
 end
 echo "drift_pct = $worst"

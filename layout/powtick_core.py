@@ -15,10 +15,12 @@ UNIT_W, UNIT_L = 0.42, 4.0
 FIXED_LATCH, FIXED_PAIR = 63, 74
 CASC_L = 0.5
 CASC_LATCH_W, CASC_PAIR_W, CASC_NF = 26.46, 31.08, 4
-SWITCH_W, SWITCH_L = 0.42, 0.15
+SWITCH_L = 0.15
 INV_P_W, INV_N_W = 0.84, 0.42
 COARSE_BITS = 5
 BIT_UNITS = (1, 2, 4, 8, 16)  # unit sources steered by each COARSE bit
+BIT_SWITCH_W = (0.42, 0.84, 1.68, 3.36, 6.72)  # each of the bit's two switches
+BIT_SWITCH_NF = (1, 1, 1, 1, 2)
 MIM_W = 1.1
 BANK_FIXED = 27
 FINE_BITS = 4
@@ -612,7 +614,7 @@ def draw_periphery(canvas, x0, y0, buses, flip):
     y_v = snap(yi + 3.6)
     y_n, y_c = y_v + 0.5, y_v + 1.0
     y_sw = snap(y_c + 1.0)
-    y_tp = snap(y_sw + SWITCH_W + 0.7)
+    y_tp = snap(y_sw + max(w / nf for w, nf in zip(BIT_SWITCH_W, BIT_SWITCH_NF)) + 0.7)
     y_tl, y_vbc = y_tp + 0.5, y_tp + 1.0
     y_cas = snap(y_vbc + 1.0)
     tallest = max(CASC_PAIR_W, CASC_LATCH_W) / CASC_NF
@@ -655,25 +657,40 @@ def draw_periphery(canvas, x0, y0, buses, flip):
         extend(group, cascode.strips[0][0])
         cascode.gate_to(0, y_vbc)
         extend("VBC", cascode.gates[0][0])
-        # The switch pair's middle strip lies under the cascode's drain strip, and one first-metal line joins them.
-        offset = snap(cascode.strips[1][0] - x - 0.735)
-        switch = Row(c, x + offset, y_sw, SWITCH_W, SWITCH_L, ["TL", f"D{bit}", "TP"], [f"C{bit}", f"N{bit}"], pads=-1)
+        # One drain strip of the switch pair lies under the cascode's drain strip, and one first-metal line joins them.
+        # Two fingers put both tails on inner strips, with the three drain strips joined on second metal.
+        drain, on, off = f"D{bit}", f"C{bit}", f"N{bit}"
+        if BIT_SWITCH_NF[bit] == 1:
+            strips, gates, under = ["TL", drain, "TP"], [on, off], 1
+        elif BIT_SWITCH_NF[bit] == 2:
+            strips, gates, under = [drain, "TL", drain, "TP", drain], [on, on, off, off], 4
+        else:
+            raise DrawingError(f"bit {bit}'s switches are drawn with one or two fingers, not {BIT_SWITCH_NF[bit]}")
+        height = BIT_SWITCH_W[bit] / BIT_SWITCH_NF[bit]
+        offset = snap(cascode.strips[1][0] - x - 0.195 - 0.54 * under)
+        switch = Row(c, x + offset, y_sw, height, SWITCH_L, strips, gates, pads=-1)
         for sx, net in switch.strips:
             if net in ("TL", "TP"):
                 strip_up(sx, switch.y0 + 0.1, y_tl if net == "TL" else y_tp)
                 extend(net, sx)
-        c.vwire("m1", switch.strips[1][0], switch.top - 0.1, cascode.y0 + 0.1, 0.23)
-        switch.gate_to(0, y_c)
-        switch.gate_to(1, y_n)
+        drains = [sx for sx, net in switch.strips if net == drain]
+        if len(drains) > 1:
+            middle = snap(y_sw + height / 2)
+            for sx in drains:
+                c.via(sx, middle, "m1", "m2")
+            c.hwire("m2", drains[0], drains[-1], middle, 0.3)
+        c.vwire("m1", switch.strips[under][0], switch.top - 0.1, cascode.y0 + 0.1, 0.23)
+        for i, net in enumerate(gates):
+            switch.gate_to(i, y_c if net == on else y_n)
         inverter = draw_inverter(c, x + 2.3, yi)
         wells.append(inverter["well"])
         gx = inverter["gate"][0]
         c.vwire("m1", gx, buses[f"C{bit}"], y_c, 0.23)
         c.via(gx, y_c, "m1", "m2")
         c.via(gx, buses[f"C{bit}"], "m1", "m2")
-        c.hwire("m2", switch.gates[0][0], gx, y_c, 0.3)
+        c.hwire("m2", min(gate_x for gate_x, net in switch.gates if net == on), gx, y_c, 0.3)
         strip_up(inverter["out"], inverter["top_p"], y_n)
-        c.hwire("m2", switch.gates[1][0], inverter["out"], y_n, 0.3)
+        c.hwire("m2", min(gate_x for gate_x, net in switch.gates if net == off), inverter["out"], y_n, 0.3)
         strip_up(inverter["vdd"], inverter["top_p"], y_v)
         extend("VDD", inverter["vdd"])
         c.vwire("m1", inverter["vss"], yi + 0.1, buses["VSS"], 0.23)
@@ -686,7 +703,9 @@ def draw_periphery(canvas, x0, y0, buses, flip):
 
 
 PERIPHERY = 2 * (CASC_NF * (CASC_L + CASC_STRIP) + CASC_STRIP + 0.9) + COARSE_BITS * SLICE
-BOTTOM = ["VDD", "VSS", "VBN", "VBC"] + [f"C{bit}" for bit in reversed(range(COARSE_BITS))]
+# The bias lines run between the supplies. Beside C4, VBC took 11 fF over the core's width, and a toggle
+# of bit 4 kicked every cascode gate by 44 mV at ss.
+BOTTOM = ["VSS", "VBN", "VBC", "VDD"] + [f"C{bit}" for bit in reversed(range(COARSE_BITS))]
 
 
 def draw_steering(canvas, x0, y0):

@@ -183,8 +183,8 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 
 | Bench | Deck | Rows |
 |---|---|---|
-| trim | benches/trim.sp, search in benches/trim_search.ngs, fused reading in benches/code_fused.ngs | trim_error, duty, fine_step (every single step at the kept coarse code); prints the supply current at the kept code |
-| drift | benches/drift.sp, with the trim's search and fused reading | trim27_error, drift |
+| trim | benches/trim.sp, search in benches/trim_search.ngs, fused reading in benches/code_fused.ngs | trim_error, duty, fine_step (every single step at the kept coarse code); prints the supply current at the kept code and the off plate's voltage at FINE 0 |
+| drift | benches/drift.sp, with the trim's search and fused reading, duty in benches/drift_post.py | trim27_error, drift, drift_duty (own row, the duty at each of the eight supply and temperature points) |
 | startup | benches/startup.sp, early end in benches/startup_steady.ngs | startup |
 | macro | benches/macro.sp | idd, and `make sim` |
 | window | benches/window.py | window_tt, window |
@@ -196,7 +196,8 @@ against 329 s on the schematic (development runs at tt). The planted layout faul
 | bias_op | benches/bias_op.sp | bias_spread, sigma over mean of the ring's unit current, 30 samples (own row) |
 | standby | benches/standby.sp | standby at tt with 30 samples, standby_corners at ss and ff with 5 (own rows) |
 | sweep | benches/sweep.sp | coarse_step (own row) |
-| cml2cmos | benches/cml2cmos.sp | converter_headroom, converter_duty, converter_offset, converter_idd, converter_disabled (own rows) |
+| steer_margin | benches/steer_margin.sp | cascode_margin at ss, the bit 4 cascode above its vdsat at the ring's crossing (own row, pending) |
+| cml2cmos | benches/cml2cmos.sp | converter_headroom, converter_duty, converter_offset, converter_idd (pending), converter_disabled (own rows) |
 | model | benches/model.py, equations in powtick/model.py | model, jitter (an estimate from .noise) |
 | logic | benches/logic.py, benches/logic_tb.sv, benches/logic_reset_tb.sv | trim_search, logic_bench, logic_reset |
 | flow | benches/flow.py, flow/ | flow_setup, flow_hold, flow_route |
@@ -221,6 +222,12 @@ goes through the start-up hold. It ends at 0.85, 1.0 or 1.4 us when CLK is alrea
 starts reads as the run's length. The lock-up ladder starts five copies of the ring at code 31 plus 0
 to 20 of the 168 units moved to the latch, each from a latched state, and reports the largest share
 up to which every ring still runs.
+
+The drift bench trims at 27 C and 1.8 V, then restarts the ring at the kept code from its own
+operating point at each of eight supply and temperature points and reads the frequency and the duty
+at CLK over eight periods from 80 ns. The cml2cmos bench drives the converter through 2.2 kOhm with
+256 MHz sines of 184 mV peak to peak on each side, the least swing of the extracted ring (coarse 31
+at -40 C and ss, a development run on 61d2fec), at every corner and temperature.
 
 The logic bench runs powtick_trim in Icarus. Its testbench stands in for the analog side: for the
 code that the logic presents, it drives the divided clock at f(code)/4 from a table of 512
