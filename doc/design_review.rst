@@ -246,19 +246,24 @@ pending list.
        and 125 C its switch conducts on each trough and one fine step is
        negative (coarse 6, FINE 13 to 15: 341.10, 337.83 and 338.80 MHz).
      - serious
-     - Each off plate is to be held well above the swing's trough by a keeper
-       sized by its admittance at 256 MHz and its DC current (row 28).
-     - fine_step row, which reads every step at ff with mismatch; pending
-       until the bank is redesigned.
+     - Each off plate is held at VDD by its own keeper, a short PMOS of about
+       12 nA at tt on VBK (powtick_keeper), so the switch's junction stays
+       reverse-biased over the whole swing (row 28).
+     - fine_step row at tt, ss and ff with mismatch (CI_FINAL), and the
+       trim bench's printed off_plate_v at each corner (ss at -40 C, ff at
+       125 C). Every step is positive.
    * - 19
      - The drawing runs the plate lines of different bits side by side (3.4 fF
        from B2 to B3), so single steps fall from about 0.75% at FINE 0 to
        0.33% at FINE 15 on the extracted core.
      - serious
-     - Each plate's line is to leave on its own side, with VSS shields
-       between bits and between the bit buses.
-     - fine_step row on the extracted core and ``make fine-sweep``; pending
-       until the bank is redrawn.
+     - The bank is redrawn as one row of unit cells, each with its own plate
+       line, switch and keeper and a VSS shield between every two lines; no
+       bit buses remain on the plate side. The largest coupling between two
+       plates of different bits is 0.092 fF
+       (doc/failure-bank-plate-coupling.rst).
+     - fine_step row on the extracted core (CI_FINAL) and ``make
+       fine-sweep`` (runs/fine/fine_sweep.txt).
    * - 20
      - The fine_step row took the mean step over the range, which met 0.4 to
        0.8% while single steps ran from 0.27% to 1.36%.
@@ -266,8 +271,7 @@ pending list.
      - The trim bench reads every fine code at the trimmed coarse code and
        prints each of the fifteen single steps under ``fine_step_pct``, which
        the fine_step row reads value by value.
-     - fine_step row at tt, ss and ff with 5 samples. Run in CI; the drawn
-       bank misses it (pending list, with its figures).
+     - fine_step row at tt, ss and ff with 5 samples, in CI_FINAL.
    * - 21
      - The search was proven only on the model's smooth tables, and no
        production trim at 160-cycle windows had finished.
@@ -275,7 +279,9 @@ pending list.
      - The logic bench is to run parts built from the extracted core's own
        code tables with the window's quantisation, and the production trim is
        to be run to the end at its defaults.
-     - Later work on the search and the production trim.
+     - The logic bench's own row on the extracted core's code tables
+       (``make code-tables``, tests/cases); the production trim is later
+       work.
    * - 22
      - The switches of coarse bits 3 and 4 are as small as bit 0's but carry
        8 and 16 units, so the bit-4 cascode sits near triode at ss, -40 C and
@@ -283,7 +289,11 @@ pending list.
      - moderate
      - Switch widths are to scale with their units, with the bit-4 cascode's
        drain margin printed as its own row.
-     - Later work on the steering; pending row steer_bit4_switch.
+     - Switches scale with their units. The cascode_margin row
+       (steer_margin bench) prints the bit-4 cascode's margin at ss, -40 C
+       and 1.62 V; it stays pending, because VBC from the bias leaves the
+       cascode at its vdsat there (pending rows cascode_margin and
+       steer_bit4_switch). coarse_step row in CI_FINAL.
    * - 23
      - Nothing read duty after a 27 C trim over supply and temperature, and
        the converter bench was driven by an ideal sine larger than the ring's
@@ -292,7 +302,10 @@ pending list.
      - The drift bench is to print the duty at each of its eight points as
        its own row, and the converter bench is to be driven with the ring's
        swing at code 31 and -40 C.
-     - Later work on duty.
+     - drift_duty row (the duty at each of the drift bench's eight points,
+       every corner) and the cml2cmos bench driven with 184 mV peak to peak
+       on each side, the ring's least swing, in CI_FINAL. converter_idd
+       stands pending at that swing.
    * - 24
      - ``make sim`` stopped at once on a fresh clone, because the extracted
        core exists only after ``make layout``, and it failed at ff for the

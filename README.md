@@ -145,7 +145,8 @@ from the extracted core or the schematic. Its tables in doc/data are written by
 | powtick_stage | cells/powtick_stage.spice | Input pair (W = 30 um, L = 0.25 um), cross-coupled pair (W = 64 um, L = 0.25 um), 1.82 kOhm res_high_po loads, start-up hold device |
 | powtick_steer | cells/powtick_steer.spice | 168 unit sources of 1.20 uA at tt (bias_op bench, CI 61d2fec, schematic): 74 fixed on the pair, 63 fixed on the latch, 1 to 16 units steered by each COARSE bit; latch share 0.375 at code 0 to 0.560 at code 31 |
 | powtick_bias | cells/powtick_bias.spice | Beta multiplier (I_P = n U_T ln 16 / R_B, about 8.9 uA at tt from the voltage on R_B in a development operating point) whose copies into the ring are sized for matching, output less a flat share of the reference, cascode gate, start-up kicker, settling boost, EN shut-down, start-up hold timer |
-| powtick_capbank | cells/powtick_capbank.spice | 42 fixed and 15 switched MIM units of 1.1 um with bottom-plate NMOS switches |
+| powtick_capbank | cells/powtick_capbank.spice | 27 fixed and 15 switched MIM units of 1.1 um, each switched unit with its own bottom-plate NMOS switch and a PMOS keeper that holds an off plate at VDD |
+| powtick_keeper | cells/powtick_keeper.spice | The keepers' gate VBK: a long unit source on VBN into a PMOS diode, about 12 nA a keeper at tt |
 | powtick_core | cells/powtick_core.spice, drawn by layout/powtick_core.py | Two stages with crossed feedback, two steering blocks, four banks; VBN, VBC and HOLD come from the bias |
 | powtick_cml2cmos | cells/powtick_cml2cmos.spice | NMOS pair with resistor loads, AC coupling into self-biased inverters, latch, CLK buffer, EN park |
 | powtick | cells/powtick.spice | Bias, core, converter, clock gate (sky130_fd_sc_hd__dlclkp_1) and the two prescaler flip-flops (sky130_fd_sc_hd__dfxbp_1) |
@@ -166,18 +167,21 @@ converter as schematic, trimmed at tt). `make layout-png` renders the picture be
 
 ![drawn core](doc/layout_core.png)
 
-The core is 111.0 x 131.9 um (14,634 um2, signoff's bounding-box area in `signoff run signoff/powtick_core.toml --only drc,lvs,pex` on a working copy of this design). From the bottom: the port bundle on metal 2, the two
+The core is 129.3 x 135.3 um (17,494 um2, signoff's bounding-box area in `signoff run signoff/powtick_core.toml --only drc,lvs,pex,faults` on a working copy of commit 06c98a2). From the bottom: the port bundle on metal 2, the two
 steering peripheries (cascodes, switch pairs, bit inverters), one shared array of 4 x 84 unit sources
 with a shorted dummy column at each end, block 1 on the outer rows and block 2 on the inner rows, each
 group point-symmetric about the array centre, then two rows with a stage between its two banks. Input
 pair and latch are interdigitated with shorted dummy fingers at both ends. Each bank is one array of
-its fixed and switched units, the switched units in a centred block with their switches below it.
+its fixed and switched units. The fifteen switched units sit in one row at its bottom (bits 3, 2, 3,
+1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3), each with its own plate line dropping through its keeper's and
+its switch's drains, and a VSS shield between every two lines. The fixed units share one sheet of
+third metal above them. The keepers' bias (powtick_keeper) sits left of the steering, on VBN.
 The four ring nodes run on mirrored metal-3 lines, so P and N see the same wiring.
 
-Magic extracts one device per drawn gate (734 devices); folding gives 125, against the schematic's
-164 with each `m` group counted once, and a trim run on the extracted core took 361 to 371 s of CPU
-against 329 s on the schematic (development runs at tt). The planted layout fault
-(tests/faults/layout_bank_switch.patch) leaves one bank unit's switch unconnected, and LVS must fail.
+Magic extracts one device per drawn gate (793 devices); folding gives 275, because every switched
+unit of the banks is now its own plate, switch and keeper (125 before the bank was redrawn). The
+planted layout fault (tests/faults/layout_bank_switch.patch) leaves one bank unit's plate line short
+of its switch's drain, and LVS must fail.
 
 ## Benches
 
