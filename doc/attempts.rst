@@ -73,3 +73,37 @@ schematic in every attempt.
    code by two, which also puts 256 MHz at tt at coarse 14, in the lower half
    of the codes (trim bench at tt on the extracted core, development run).
    Met.
+
+fine_step (every single step 0.4 to 0.8%)
+-----------------------------------------
+
+The row reads each of the fifteen single steps at the trimmed coarse code,
+each code from its own operating point, at tt, ss and ff with five mismatch
+samples.
+
+1. The first drawn bank: plates of a bit joined on second-metal lines that ran
+   under other bits' plates, off plates floating, fixed MIM of 42 units. Steps
+   0.37 to 0.82% at tt, 0.44 to 0.89% at ss and 0.29 to 0.74% at ff, 43 of 225
+   outside (CI 61d2fec). They fell along the code from about 0.75% to 0.45%,
+   because the plates of different bits coupled by up to 3.4 fF
+   (doc/failure-bank-plate-coupling.rst).
+2. The bank redrawn as a row of unit cells, each with its own plate line,
+   switch and keeper, fixed MIM still 42 units. The fine sweep at coarse 14
+   (development runs, not kept) fell only by about 10%, as 1/C, but sat low:
+   0.51 to 0.46% at tt, 0.63 to 0.57% at ss and 0.46 to 0.35% at ff, with the
+   keepers at about 12 nA (doc/failure-keeper-current.rst).
+3. The same with the fixed MIM cut to 27 units, which raises every step by
+   about a seventh and puts tt near 0.6%. The trim bench at each corner
+   without mismatch, reading sixteen periods a code (development runs, not
+   kept): 0.53 to 0.65% at tt (coarse 20), 0.63 to 0.75% at ss and 0.44 to
+   0.54% at ff (coarse 27). With mismatch: FINE_STEP_CI.
+
+Analysis. The steps at ss and ff stand about 1.55 : 1 at the same code, while
+the window allows 2 : 1 for the two corners and the fall along the code
+together. An off unit leaves C_u C_p / (C_u + C_p) on the node, so the step
+goes as C_u^2 / (C_u + C_p). With C_p = 1.8 fF beside C_u = 3.13 fF, a change
+of the MIM corner moves the step by about 1.4 times as much, against about
+0.45 times through the node, and the model's fitted unit step reads 3.10 fF
+at ss, 2.26 fF at tt and 1.57 fF at ff (make params on commit d4d800b). A
+larger unit plate, with the fixed MIM grown to hold the step, lowers C_p's
+share and with it the corner spread; that is the next attempt.
