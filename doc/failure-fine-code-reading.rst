@@ -108,3 +108,9 @@ where the 30-sample record had read -0.19 to 1.32% at tt.
 This is the reading that the redrawn bank, with a keeper on every off plate,
 is to be judged by. The fine steps of the 30-sample record were read the old
 way.
+
+On the redrawn bank a step between two eight-period readings still scattered
+by up to 0.18% at ff (development runs of the fine sweep at coarse 14), so the
+trim bench and the fine sweep now read sixteen periods, in runs of 170 ns and
+200 ns. A shorter run of 150 ns left FINE 14 and 15 unread at ss and ff, where
+the sixteenth edge fell after the run's end, and those steps read as 0.

@@ -218,7 +218,8 @@ code releases is then still near VSS, so such a reading is not what a fused part
 part holds them: the kept code and every FINE code at the kept coarse code (trim bench), the 27 C
 trim and its eight points (drift bench), the core's trim (core_trim bench) and every code of the fine
 sweep each run from their own operating point with EN high and the code in place
-(benches/code_fused.ngs), and eight periods of CLK are read from 80 ns. The trim, drift, range,
+(benches/code_fused.ngs). CLK is read from 80 ns over sixteen periods in the trim bench and the fine
+sweep, where single steps are judged, and over eight elsewhere. The trim, drift, range,
 range_end, sweep, macro and window benches start the ring from a held imbalance at the operating
 point with EN high. The startup bench raises EN from a disabled macro and
 goes through the start-up hold. It ends at 0.85, 1.0 or 1.4 us when CLK is already steady there (two
