@@ -113,6 +113,14 @@ crossings:
 fine-sweep: layout-netlist
 	sh runs/fine/run.sh
 
+# CODE TABLES
+# Outside CI. Every code at tt, ss and ff (27 C, 1.8 V) stepped on the running macro and
+# recorded in runs/tables, then the logic bench's tables written from the records to tests/cases
+.PHONY: code-tables
+code-tables: layout-netlist
+	sh runs/tables/run.sh
+	$(PYTHON) tools/code_tables.py runs/tables tests/cases
+
 # PRODUCTION TRIM
 # Outside CI. The search logic in d_cosim trims the whole macro at one corner, and
 # tools/trim_record.py writes the run's record to runs/trim, failed runs too.
@@ -174,6 +182,7 @@ help:
 	@echo "make params                           model parameter table at tt, ss and ff into powtick/params.csv"
 	@echo "make population                       trim and drift yield of 2000 parts drawn from the model"
 	@echo "make fine-sweep                       every fine code at coarse 6, 14 and 25 at tt, ss and ff, into runs/fine"
+	@echo "make code-tables                      every code at tt, ss and ff at 27 C and 1.8 V, into runs/tables and tests/cases"
 	@echo "make crossings                        the blocks' shortest benches at the crossings, into runs/crossings"
 	@echo "make flow                             trim logic through the stock OpenROAD flow"
 	@echo "make montecarlo                       trim with 30 mismatch samples, outside CI"

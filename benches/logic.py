@@ -1,4 +1,4 @@
-"""The trim search in Icarus on model parts, and the reset test."""
+"""The trim search in Icarus on model parts and on the drawn core's code tables, and the reset test."""
 
 import math
 import os
@@ -28,6 +28,11 @@ WIN_CYCLES = 160
 TARGET = 1024
 SHORT_SLACK_COUNTS = 2
 
+CODE_TABLES = ROOT / "tests" / "cases"
+TABLE_CORNERS = ("tt", "ss", "ff")
+TABLE_PLACES = 16
+TABLE_SEED = 40
+
 RESULT = re.compile(r"^RESULT (\d+) (\d+) (\d+) ([01]) (\d+)$", re.M)
 WINDOW = re.compile(r"^WINDOW (\d+) (\d+) (\S+)$", re.M)
 FAIL = re.compile(r"^FAIL (.*)$", re.M)
@@ -48,6 +53,7 @@ class Case:
     target: int = TARGET
     short_window: bool = False
     wanted: list = field(default_factory=list)   # (description, test of the part) that the case exists for
+    place: str = ""                               # where a part from a code table puts 256 MHz
 
 
 @dataclass
@@ -128,6 +134,72 @@ def ideal_windows(freqs, f_ref=F_REF, win_cycles=WIN_CYCLES, target=TARGET):
     return windows
 
 
+# CODE TABLES
+
+def read_code_table(path):
+    """The 512 frequencies of a table written by tools/code_tables.py, in code order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LogicError(f"code table {path} cannot be read: {error.strerror}") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0] != "code,freq_hz":
+        raise LogicError(f"code table {path} has no header line code,freq_hz")
+    freqs = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"(\d+),([0-9.eE+-]+)", line)
+        try:
+            code, value = int(match[1]), float(match[2])
+        except (TypeError, ValueError):
+            raise LogicError(f"code table {path} has a bad line {line!r}") from None
+        if code >= CODES or code in freqs or not math.isfinite(value) or value < 0:
+            raise LogicError(f"code table {path} has a bad line {line!r}")
+        freqs[code] = value
+    if len(freqs) != CODES:
+        raise LogicError(f"code table {path} has {len(freqs)} codes, not {CODES}")
+    stopped = [code for code in range(CODES) if freqs[code] == 0]
+    if stopped:
+        raise LogicError(f"code table {path} holds code {stopped[0]}, which does not run")
+    return checked([freqs[code] for code in range(CODES)])
+
+
+def table_coarse(freqs):
+    """The coarse step that 256 MHz falls in: the last coarse code whose FINE 0 runs above it."""
+    above = [coarse for coarse in range(CODES // FINE_CODES - 1) if freqs[coarse * FINE_CODES] > F_TARGET]
+    return above[-1] if above else 0
+
+
+def table_places(freqs, places=TABLE_PLACES):
+    """(coarse, fraction, part): the table scaled so that 256 MHz falls at evenly spaced
+    fractions, in log frequency, of the step from FINE 0 of coarse to FINE 0 of the next."""
+    freqs = checked(freqs)
+    coarse = table_coarse(freqs)
+    upper, lower = freqs[coarse * FINE_CODES], freqs[(coarse + 1) * FINE_CODES]
+    if not upper > lower > 0:
+        raise ValueError(f"no coarse step from {coarse} to {coarse + 1}: {upper:.6g} to {lower:.6g} Hz")
+    scaled = []
+    for index in range(places):
+        fraction = (index + 0.5) / places
+        at = upper * (lower / upper) ** fraction
+        scaled.append((coarse, fraction, [value * F_TARGET / at for value in freqs]))
+    return scaled
+
+
+def table_cases(folder=CODE_TABLES):
+    found = []
+    for corner in TABLE_CORNERS:
+        freqs = read_code_table(Path(folder) / f"code_table_{corner}.csv")
+        for index, (coarse, fraction, part) in enumerate(table_places(freqs)):
+            place = f"256 MHz at {fraction:.3f} of coarse {coarse} to {coarse + 1}"
+            found.append(Case(f"table_{corner}_{index}", part, TABLE_SEED + len(found), place=place))
+    return found
+
+
+def error_pct(freqs, code):
+    return 100 * abs(freqs[code] - F_TARGET) / F_TARGET
+
+
 # CASES
 
 POPULATION_SEED = 7
@@ -195,7 +267,7 @@ def cases():
     ] + [
         Case(f"population_{index}", checked(model.code_frequencies(drawn)), 30 + index)
         for index, drawn in enumerate(model.draw_parts(8, POPULATION_SEED))
-    ]
+    ] + table_cases()
 
 
 # ICARUS
@@ -263,7 +335,7 @@ def judge(case, outcome):
             misses.append(f"the part does not have {description}")
 
     best = best_code(case.freqs)
-    if best is None or not outcome.finished:
+    if best is None or not outcome.finished or case.place:
         return misses, None
 
     # At 16 cycles one count is 1%, more than a fine step, so the short window is judged in counts
@@ -296,13 +368,21 @@ def main():
         reset_image = icarus.build_image(folder / "logic_reset_tb.vvp", RESET_SOURCES)
 
         judged = []
+        table_errors = []
         for case in cases():
             outcome = run_case(case, search_image, folder)
             misses, distance = judge(case, outcome)
             judged.append((misses, distance))
-            shown = "no" if distance is None else f"{distance:.2f}"
-            print(f"case {case.name}: code {outcome.code}, best {best_code(case.freqs)}, "
-                  f"{len(outcome.windows)} windows, {shown} fine steps, {'FAIL' if misses else 'pass'}")
+            best = best_code(case.freqs)
+            if case.place:
+                # A search that never ended leaves no chosen code, which reads as 100%
+                error = error_pct(case.freqs, outcome.code) if outcome.finished else 100.0
+                table_errors.append(error)
+                shown = f"{case.place}, {error:.3f}% off 256 MHz against {error_pct(case.freqs, best):.3f}% at best"
+            else:
+                shown = ("no" if distance is None else f"{distance:.2f}") + " fine steps"
+            print(f"case {case.name}: code {outcome.code}, best {best}, "
+                  f"{len(outcome.windows)} windows, {shown}, {'FAIL' if misses else 'pass'}")
             for miss in misses:
                 print(f"  miss: {miss}")
 
@@ -315,6 +395,8 @@ def main():
     print(f"failures = {failures + wrong}")
     print(f"search_error_lsb = {worst:.3f}")
     print(f"reset_unknowns = {unknowns}")
+    for error in table_errors:
+        print(f"table_error_pct = {error:.4f}")
     return 0
 
 

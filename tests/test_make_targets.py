@@ -12,7 +12,8 @@ GDS = "build/layout/powtick_core.gds"
 NETLIST = "build/extracted/powtick_core.folded.spice"
 SETTINGS = ["CORNER=tt", "TEMP=27", "CODE=16,8", "PYTHON_EXE=klayout-python"]
 HELP_TARGETS = ["sim", "sweep", "test", "layout", "layout-png", "trim", "params", "population",
-                "fine-sweep", "crossings", "flow", "montecarlo", "mim-group", "settle-compare", "help"]
+                "fine-sweep", "code-tables", "crossings", "flow", "montecarlo", "mim-group", "settle-compare",
+                "help"]
 
 
 def tool(name):

@@ -209,6 +209,7 @@ of its switch's drain, and LVS must fail.
 | fine_sweep, outside CI (`make fine-sweep`) | benches/fine_sweep.sp, runs/fine/fine.toml | none, recorded in runs/fine |
 | settle_compare, outside CI (`make settle-compare`) | benches/settle_compare.sp, runs/settle/settle.toml | none, recorded in runs/settle |
 | mim_group, outside CI (`make mim-group`) | benches/mim_group.sp, runs/mim/mim.toml | mim_unit_spread, mim_group_spread (stretch), recorded in runs/mim |
+| code_table, outside CI (`make code-tables`) | benches/code_table.sp, runs/tables/run.sh, runs/tables/tables.toml, tools/code_tables.py | none, recorded in runs/tables, from which the logic bench's tables in tests/cases are written |
 | montecarlo, outside CI (`make montecarlo`) | the trim bench with 30 samples at tt, ss and ff, tools/montecarlo_record.py | none, recorded in runs/montecarlo |
 
 The trim search changes codes with `alter` while one transient is stopped and resumed, so the ring
@@ -240,7 +241,12 @@ frequencies per part taken from the error model (powtick.model), so the logic's 
 synchronisers and counter count it. The cases are tt, ss and ff-like parts, a part with a 4.5% coarse
 step and a 0.43% fine step, parts whose best code is 0 or 511, a stopped ring, the case where the last
 fine trial is the best code, a part exactly on a code, a 20 MHz REF, a 16-cycle window, each
-corner's nominal part of the model and eight parts drawn from the model's population. It prints
+corner's nominal part of the model and eight parts drawn from the model's population. It also runs
+48 parts from the extracted core's code tables at tt, ss and ff (27 C, 1.8 V), which tools/code_tables.py
+writes to tests/cases from the records of `make code-tables` in runs/tables (57, 59 and 51 CPU-minutes
+at tt, ss and ff, uncommitted on 61d2fec), each table scaled so that 256 MHz falls at one of 16 places
+along a coarse step, and prints each chosen code's error against 256 MHz under table_error_pct (own
+row table_trim_error). It prints
 the failed checks, the search's distance from the best code in fine steps, and the unknown output
 bits after RST_N (the reset test). A search at 10 MHz takes 9 or 10 windows of 16 us. The flow
 bench runs the stock OpenROAD flow on powtick_trim with the kit's slow and fast libraries and a 5%
