@@ -279,9 +279,10 @@ pending list.
      - The logic bench is to run parts built from the extracted core's own
        code tables with the window's quantisation, and the production trim is
        to be run to the end at its defaults.
-     - The logic bench's own row on the extracted core's code tables
-       (``make code-tables``, tests/cases); the production trim is later
-       work.
+     - table_trim_error row: the logic bench runs the RTL on 48 parts
+       scaled from the extracted core's code tables at tt, ss and ff
+       (``make code-tables``, runs/tables, tests/cases), with the window's
+       count quantisation, in CI_FINAL. The production trim is later work.
    * - 22
      - The switches of coarse bits 3 and 4 are as small as bit 0's but carry
        8 and 16 units, so the bit-4 cascode sits near triode at ss, -40 C and
