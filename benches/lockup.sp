@@ -24,10 +24,11 @@ XMP2 fp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m={74-d} mult={74-d} ad=
 XKP2 tp2 vbc fp2 vss sky130_fd_pr__nfet_01v8 w={0.42*(74-d)} l=0.5 ad={0.12*(74-d)} as={0.12*(74-d)} pd={0.84*(74-d)+0.58} ps={0.84*(74-d)+0.58}
 XS1 on op s1p s1n tp1 tl1 vss vdd vss powtick_stage
 XS2 s1p s1n op on tp2 tl2 vss vdd vss powtick_stage
-XB1P s1p fh fh fh fh vss powtick_capbank
-XB1N s1n fh fh fh fh vss powtick_capbank
-XB2P op fh fh fh fh vss powtick_capbank
-XB2N on fh fh fh fh vss powtick_capbank
+XKB vbn vbk vdd vss powtick_keeper
+XB1P s1p fh fh fh fh vbk vdd vss powtick_capbank
+XB1N s1n fh fh fh fh vbk vdd vss powtick_capbank
+XB2P op fh fh fh fh vbk vdd vss powtick_capbank
+XB2N on fh fh fh fh vbk vdd vss powtick_capbank
 CW1P s1p vss 8f
 CW1N s1n vss 8f
 CW2P op vss 8f

@@ -249,7 +249,7 @@ pending list.
      - Each off plate is held at VDD by its own keeper, a short PMOS of about
        12 nA at tt on VBK (powtick_keeper), so the switch's junction stays
        reverse-biased over the whole swing (row 28).
-     - fine_step row at tt, ss and ff with mismatch (CI_FINAL), and the
+     - fine_step row at tt, ss and ff with mismatch (CI 58fbaa1), and the
        trim bench's printed off_plate_v at each corner (ss at -40 C, ff at
        125 C). Every step is positive.
    * - 19
@@ -262,7 +262,7 @@ pending list.
        bit buses remain on the plate side. The largest coupling between two
        plates of different bits is 0.092 fF
        (doc/failure-bank-plate-coupling.rst).
-     - fine_step row on the extracted core (CI_FINAL) and ``make
+     - fine_step row on the extracted core (CI 58fbaa1) and ``make
        fine-sweep`` (runs/fine/fine_sweep.txt).
    * - 20
      - The fine_step row took the mean step over the range, which met 0.4 to
@@ -271,7 +271,7 @@ pending list.
      - The trim bench reads every fine code at the trimmed coarse code and
        prints each of the fifteen single steps under ``fine_step_pct``, which
        the fine_step row reads value by value.
-     - fine_step row at tt, ss and ff with 5 samples, in CI_FINAL.
+     - fine_step row at tt, ss and ff with 5 samples, in CI 58fbaa1.
    * - 21
      - The search was proven only on the model's smooth tables, and no
        production trim at 160-cycle windows had finished.
@@ -282,7 +282,7 @@ pending list.
      - table_trim_error row: the logic bench runs the RTL on 48 parts
        scaled from the extracted core's code tables at tt, ss and ff
        (``make code-tables``, runs/tables, tests/cases), with the window's
-       count quantisation, in CI_FINAL. The production trim is later work.
+       count quantisation, in CI 58fbaa1. The production trim is later work.
    * - 22
      - The switches of coarse bits 3 and 4 are as small as bit 0's but carry
        8 and 16 units, so the bit-4 cascode sits near triode at ss, -40 C and
@@ -294,7 +294,7 @@ pending list.
        (steer_margin bench) prints the bit-4 cascode's margin at ss, -40 C
        and 1.62 V; it stays pending, because VBC from the bias leaves the
        cascode at its vdsat there (pending rows cascode_margin and
-       steer_bit4_switch). coarse_step row in CI_FINAL.
+       steer_bit4_switch). coarse_step row in CI 58fbaa1.
    * - 23
      - Nothing read duty after a 27 C trim over supply and temperature, and
        the converter bench was driven by an ideal sine larger than the ring's
@@ -305,7 +305,7 @@ pending list.
        swing at code 31 and -40 C.
      - drift_duty row (the duty at each of the drift bench's eight points,
        every corner) and the cml2cmos bench driven with 184 mV peak to peak
-       on each side, the ring's least swing, in CI_FINAL. converter_idd
+       on each side, the ring's least swing, in CI 58fbaa1. converter_idd
        stands pending at that swing.
    * - 24
      - ``make sim`` stopped at once on a fresh clone, because the extracted
