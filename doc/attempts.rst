@@ -96,7 +96,9 @@ samples.
    about a seventh and puts tt near 0.6%. The trim bench at each corner
    without mismatch, reading sixteen periods a code (development runs, not
    kept): 0.53 to 0.65% at tt (coarse 20), 0.63 to 0.75% at ss and 0.44 to
-   0.54% at ff (coarse 27). With mismatch: FINE_STEP_CI.
+   0.54% at ff (coarse 27). With mismatch, five samples a corner (CI
+   58fbaa1): 0.54 to 0.66% at tt, 0.61 to 0.75% at ss and 0.43 to 0.55% at ff,
+   every one of the 225 steps inside. Met.
 
 Analysis. The steps at ss and ff stand about 1.55 : 1 at the same code, while
 the window allows 2 : 1 for the two corners and the fall along the code
@@ -106,4 +108,5 @@ of the MIM corner moves the step by about 1.4 times as much, against about
 0.45 times through the node, and the model's fitted unit step reads 3.10 fF
 at ss, 2.26 fF at tt and 1.57 fF at ff (make params on commit d4d800b). A
 larger unit plate, with the fixed MIM grown to hold the step, lowers C_p's
-share and with it the corner spread; that is the next attempt.
+share and with it the corner spread, should the margin at ff (0.43%) prove
+too thin in the 30-sample record.

@@ -35,37 +35,44 @@ The benches of the whole macro (trim, drift, startup, macro, range, range_end, s
 window and the model bench's transistor run) run on the extracted core (see Drawn core), with the
 bias, converter and kit cells as schematic. The loopgain, lock-up, bias, bias_op and cml2cmos benches
 run their blocks from the schematic. tt is 1.8 V and 27 C, ss is 1.62 V and -40 C with high resistor
-and capacitor corners, and ff is 1.98 V and 125 C with low ones. Every figure below was printed by
-`.ci/run` of commit 61d2fec on a clean clone with an empty HOME and /usr/bin first on the path
-("CI 61d2fec"), which ended with SIGNOFF OPEN for the macro, its one failing row (fine_step) on the
-pending list, and SIGNOFF PASS for the drawn core. The kept code, its duty and every fine step at the
-kept coarse code are read as a fused part holds them, each from a run of its own that starts at the
-operating point with the code in place.
+and capacitor corners, and ff is 1.98 V and 125 C with low ones. Every figure below was printed by `.ci/run` of commit 58fbaa1 on a clean
+clone with an empty HOME and /usr/bin first on the path ("CI 58fbaa1", 2409 s), the first with the
+redrawn bank, its keepers and the scaled steering switches. It ended with SIGNOFF FAIL for the macro:
+trim_error missed at ss and ff (the trim bench's search reads too early for the keepers, see Open
+findings), and the lock-up ladder still wrote the bank with its former ports, so lockup_margin gave no
+value. Both are mended or listed in commit 57d3faa, whose `.ci/run` ("CI 57d3faa") is named in CI
+time. The drawn core signed off (SIGNOFF PASS). Every code that a row judges is read as a fused part
+holds it, from a run of its own that starts at the operating point with the code in place.
 
 | Figure | tt | ss | ff | Limit | Netlist |
 |---|---|---|---|---|---|
-| Frequency error after trim, 5 mismatch samples (%) | 0.14 to 0.32 | 0.15 to 0.31 | 0.007 to 0.18 | 0.5 | extracted |
-| Trimmed code (coarse), 5 samples | 14 | 3 to 4 | 22 to 23 | | extracted |
-| Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.7 to 50.4 | 49.1 to 51.0 | 49.9 to 50.5 | 47 to 53 (stretch 48.5 to 51.5) | extracted |
-| Single fine steps at the trimmed coarse code, 5 samples (%) | 0.37 to 0.82 | 0.44 to 0.89 | 0.29 to 0.74 | 0.4 to 0.8, pending | extracted |
-| Error of the 27 C, 1.8 V trim (%) | 0.13 | 0.26 | 0.18 | 0.5 | extracted |
-| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.48 | 3.33 | 3.79 | 8 (stretch 4) | extracted |
-| Supply current at code 16,8, logic idle (uA) | 579 | | | 800 | extracted |
-| Supply current with EN low, settled, 30 samples at tt and 5 at ss and ff (uA) | 0.0043 to 0.0052 | 0.0013 | 3.4 to 4.0 | 0.1 at tt (own row) | extracted |
-| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.55 to 0.88 | 0.64 to 1.05 | 0.45 to 0.76 | 2 | extracted |
-| Window count error against the model's count at code 16,8 (counts) | 0.51 (94 counts) | 0.05 (78 counts) | 0.001 (115 counts) | 2 | extracted, logic in Icarus |
-| Model against transistors at the model's trimmed code (%) | 0.004 (code 13,5) | 0.07 (code 0,11) | 0.08 (code 23,1) | 1 | model and extracted |
-| Period jitter, an estimate from .noise (ps) | 7.01 | 6.56 | 7.76 | printed only | model |
-| Frequency at code 0,0 and 31,15 at 27 C (MHz) | 337.6 and 157.7 | 278.9 and 128.7 | 419.0 and 201.5 | | extracted |
-| Coarse range at 27 C; largest coarse step (%) | 2.14; 2.83 | 2.17; 2.75 | 2.08; 2.88 | 1.9; 4.5 (own rows) | extracted |
-| Range end against 256 MHz at 27 C, mean less 3 sigma of 30 samples (%) | | 7.05 above (code 0,0) | 19.70 below (code 31,15) | 3 (own rows) | extracted |
-| Ring current's sigma over mean, 30 samples (%) | 0.99 | 1.17 | 0.83 | 1.5 (own row) | schematic |
-| gm_L R_L at coarse codes 0, 16 and 31 | 1.48, 1.83, 2.15 | 1.38, 1.70, 1.99 | 1.49, 1.85, 2.17 | 1.3 at code 0 (own row) | schematic |
-| Lock-up margin above code 31 in latch share, -40 and 125 C, 5 samples | at least 0.119 | at least 0.119 | at least 0.119 | 0.03 (own row) | schematic |
-| Bias start-up (us); loop gain; bias current with the reference (uA) | 0.76 to 0.92; 0.29; 47 to 59 | 0.88 to 1.10; 0.29; 44 to 55 | 0.58 to 0.73; 0.29; 51 to 66 | 2; 0.8 | schematic |
-| Converter alone: duty over 5 samples (%); current (uA) | 49.8 to 50.4; 124 to 128 | 49.6 to 50.8; 86 to 88 | 50.1 to 50.5; 197 to 203 | 48.5 to 51.5; 130 at tt (own rows) | schematic |
-| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.77; 0; 0 | | | 1; 0; 0 | RTL |
+| Frequency error after trim, 5 mismatch samples (%) | 0.05 to 0.21 | 0.05 to 0.71 | 0.20 to 0.53 | 0.5, pending | extracted |
+| Trimmed code (coarse), 5 samples | 21 | 12 to 13 | 28 | | extracted |
+| Duty cycle at CLK at the trimmed code, 5 samples (%) | 49.5 to 50.4 | 48.8 to 50.0 | 49.8 to 50.7 | 47 to 53 (stretch 48.5 to 51.5) | extracted |
+| Single fine steps at the trimmed coarse code, 5 samples (%) | 0.54 to 0.66 | 0.61 to 0.75 | 0.43 to 0.55 | 0.4 to 0.8 | extracted |
+| Off plate's DC voltage at FINE 0, 5 samples (V) | 1.78 | 1.60 | 1.95 | printed | extracted |
+| Error of the 27 C, 1.8 V trim (%) | 0.39 | 0.25 | 0.23 | 0.5 | extracted |
+| Drift after the 27 C trim, worst of 8 supply and temperature points (%) | 3.24 | 2.56 | 3.85 | 8 (stretch 4) | extracted |
+| Duty at the drift bench's 8 points after the 27 C trim (%) | 49.8 to 50.4 | 49.7 to 50.4 | 49.8 to 50.3 | 47 to 53 (own row) | extracted |
+| Supply current at code 16,8, logic idle (uA) | 594 | | | 800 | extracted |
+| Supply current with EN low, settled, 30 samples at tt and 5 at ss and ff (uA) | 0.0083 to 0.0095 | 0.0046 to 0.0049 | 3.8 to 4.0 | 0.1 at tt (own row) | extracted |
+| Start-up from EN to 1% of final frequency, codes 0 and 31, -40 and 125 C (us) | 0.67 to 0.87 | 0.79 to 1.07 | 0.60 to 0.73 | 2 | extracted |
+| Window count error against the model's count at code 16,8 (counts) | 0.27 | 0.46 | 1.28 | 2 | extracted, logic in Icarus |
+| Model against transistors at the model's trimmed code (%) | 0.48 | 0.003 | 0.12 | 1 | model and extracted |
+| Period jitter, an estimate from .noise (ps) | 7.41 | 5.75 | 8.18 | printed only | model |
+| Coarse range at 27 C; largest coarse step (%) | 2.05; 2.64 | 2.10; 2.32 | 2.00; 2.63 | 1.9; 4.5 (own rows) | extracted |
+| Range end against 256 MHz at 27 C, mean less 3 sigma of 30 samples (%) | | 24.09 above (code 0,0) | 7.74 below (code 31,15) | 3 (own rows) | extracted |
+| Ring current's sigma over mean, 30 samples (%) | 0.99 | 1.18 | 0.83 | 1.5 (own row) | schematic |
+| gm_L R_L at coarse code 0 | 1.48 | 1.38 | 1.49 | 1.3 (own row) | schematic |
+| Bias start-up (us); loop gain | 0.76 to 0.92; 0.29 | 0.88 to 1.10; 0.29 | 0.58 to 0.73; 0.29 | 2; 0.8 | schematic |
+| Bit 4 cascode above its vdsat at the crossing (mV) | | -24 | | 50 (own row), pending | schematic |
+| Converter alone: duty over 5 samples (%); current (uA) | 49.8 to 50.4; 130.1 | 49.5 to 50.5 | 50.1 to 50.5 | 48.5 to 51.5; 130 at tt (own rows), pending | schematic |
+| Search on the extracted core's code tables, 48 parts, error against 256 MHz (%) | 0.001 to 0.41 | | | 0.5 (own row) | RTL on tables |
+| Search distance from the best code, logic bench (fine steps); failed checks; unknown outputs after reset | 0.64; 0; 0 | | | 1; 0; 0 | RTL |
 | Stock flow on powtick_trim: setup slack, hold slack (ns); route violations | 1.84, 0.12; 0 | | | 0, 0; 0 | RTL |
+
+The lock-up margin was 0.119 at tt in a development run of the mended ladder (commit 57d3faa's
+deck, not kept); CI 57d3faa runs it at every corner.
 
 The 30-sample trim run of `make montecarlo` (runs/montecarlo/20261221T192833Z.txt, commit 396465b,
 12522 s of CPU) met the trim error and duty limits in every sample: error 0.03 to 0.39% at tt, 0.02
@@ -288,8 +295,9 @@ quantization and prints the post-trim yield. It also prints each corner's untrim
 16,0, and with `--sampled build/montecarlo` (which `make population` adds once `make montecarlo`
 has run) the transistors' spread at the same code from the sampled trim runs beside it.
 
-In CI 61d2fec the agreement was 0.004% at tt, 0.07% at ss and 0.08% at ff, and the jitter estimate
-6.6 to 7.8 ps. The population of 2000 parts on the parameter table of `make params` at commit
+In CI 58fbaa1, on the redrawn bank and the parameter table of commit d4d800b, the agreement was
+0.48% at tt, 0.003% at ss and 0.12% at ff, and the jitter estimate 5.8 to 8.2 ps. In CI 61d2fec it was
+0.004%, 0.07% and 0.08%. The population of 2000 parts on the parameter table of `make params` at commit
 4c45aa4 (runs/montecarlo/population_20261222.txt, 2.0 s of CPU, with `--sampled` on CI 61d2fec's
 trim runs) had every part within 0.5% after trim (worst 0.48%) and within 8% of drift (worst
 4.41%). Its untrimmed spread at code 16,0 is 1.18% at tt, 0.99% at ss and 1.07% at ff, against
@@ -337,12 +345,13 @@ window cannot resolve the 0.5% row. The 160-cycle default is there for that reas
 `.ci/run` checks the tools, installs numpy and pytest for the python3 that comes first on the path
 where they are missing, puts Icarus 13 ahead of the distribution's, and runs `make test`: the core
 is drawn, extracted and folded, then `signoff run` on both configurations and the project's tests
-run side by side. CI 61d2fec took 1610 s (26.8 minutes) on 8 cores: 1333 s for the rows, 270 s for
-the planted faults, and the drawn core's configuration and the 476 tests beside them. One further
-single-threaded development run (`make settle-compare`) shared the machine throughout. The trim
-bench's readings from each code's own operating point took its runs from 1.3 to 2.2 minutes (CI
-0ee3c4c, 1111 s in all with nothing else running) to 4.6 to 5.2. The table gives each bench's runs
-in CI 61d2fec, from the times of each run's files, with at most eight single-threaded runs at once.
+run side by side. CI 58fbaa1 took 2409 s (40 minutes) on 8 cores with nothing else running: 1932 s
+for the rows, 473 s for the planted faults, and the drawn core's configuration and the 544 tests
+beside them. That is over the 30-minute budget. The folded core has 275 devices against 125 before
+the bank was redrawn, and the trim bench reads sixteen periods a code, so each trim run took 7.5 to
+9.4 minutes. CI 61d2fec, on the bank before its redrawing, took 1610 s with one development run
+beside it; the table gives each bench's runs in that CI, from the times of each run's files, with at
+most eight single-threaded runs at once.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
@@ -367,20 +376,19 @@ the benches refuse another Icarus by name.
 
 ## Open findings
 
-The pending list (`signoff/pending`) holds the fine_step row and the three findings behind it, which
-the bank's and the steering's redesign is to mend:
+The pending list (`signoff/pending`) holds:
 
-- fine_step: the row reads every single step at the trimmed coarse code, each code from its own
-  operating point. In CI 61d2fec the steps ran 0.37 to 0.82% at tt, 0.44 to 0.89% at ss and 0.29
-  to 0.74% at ff, 43 of 225 outside 0.4 to 0.8%, and every step was positive.
-- fine_step_nonuniform: the steps fall along the code, from 0.69 to 0.81% at FINE 0 to 0.41 to
-  0.52% at FINE 14 at tt and ss, and from 0.64 to 0.67% to 0.30 to 0.37% at ff (CI 61d2fec), while
-  the schematic's have no trend. The drawn bank's bottom plates couple to each other
-  (doc/failure-bank-plate-coupling.rst).
-- bank_spread_ff: at ff and 125 C the off units' floating bottom plates sit at a leakage-set
-  voltage, and the model bench's sampled bank units spread 2.38% a unit against 0.43% at tt.
-- steer_bit4_switch: bit 4's switches are as small as bit 0's, so the 15 to 16 step is short and a
-  bit 4 toggle disturbs the ring for about 15 ns.
+- trim_error: the trim bench's search reads each code 20 ns after setting it on the running ring,
+  but a keeper recharges a released plate in about 0.7 us, so the search reads its choice 0.3 to 0.9%
+  fast and the kept code lands slow (0.71% at ss and 0.53% at ff in CI 58fbaa1). The trim logic
+  itself waits 8 REF cycles and counts 16 us. The bench's search is to settle as the recharge
+  allows, or to take its fine phase from the fused readings.
+- code_table_settle: for the same reason the code tables' 30 ns readings differ from 800 ns ones by
+  up to 0.44% on the redrawn bank (runs/tables).
+- cascode_margin and steer_bit4_switch: at ss, -40 C and 1.62 V the bit 4 cascode sits 24 mV below
+  its vdsat, because VBC from the bias sits at 1.42 V while the tails sit near 0.62 V.
+- converter_idd: driven with the ring's least swing (184 mV), the converter draws 130.09 uA at tt
+  against 130.
 
 The planted circuit faults are the latch wired as diodes (tests/faults/stage_latch_diodes.patch,
 caught by latch_start) and coarse bits 3 and 4 swapped in weight in the schematic and the drawing

@@ -12,6 +12,11 @@ The trim logic counts CLK through a clock gate and a divide-by-4 prescaler in a 
 cycles, and a successive-approximation search picks the code at test. The code is then fused and
 selected with FUSE_SEL, so the search runs only at test.
 
+The figures below are still those of CI 61d2fec, on the bank before it was redrawn with a keeper on
+every unit and before the steering switches were scaled. The README's Results give the redrawn
+core's figures from CI 58fbaa1 (fine steps 0.43 to 0.75% at every corner), and this datasheet is to
+be taken again from a CI run that meets trim_error.
+
 Every figure below names the run that printed it. "CI 61d2fec" is the `.ci/run` of commit 61d2fec
 on a clean clone, and "montecarlo" is the 30-sample trim record runs/montecarlo/20261221T192833Z.txt
 (commit 396465b). CI reads the trimmed code and every fine code at the trimmed coarse code as a
