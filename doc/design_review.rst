@@ -477,3 +477,10 @@ bias itself held on reading.
        Python each command uses.
      - CI 61d2fec, a ``.ci/run`` of a clean clone with /usr/bin first on
        the path and an empty HOME, 1610 s (the README's CI time).
+   * - 37
+     - EN low for 15 to 40 ns on a running macro leaves VA low and VP part
+       way up, unseen by the kicker. CLK returns after over 2 us
+       (development runs).
+     - moderate
+     - None. The datasheet states the least EN-low time.
+     - No bench.

@@ -19,6 +19,10 @@ high and VA low.
 
 Fix. VPC now comes from the reference (an NMOS unit on IREF into the same
 diode), as VNC already did, so both cascode gates are valid as soon as the
-reference flows. The only off state left is the one with VP high, which the
-kicker detects. The supply-ramp run now settles before the end of the ramp at
-every corner and at both ends of temperature (bias_start row).
+reference flows. Once EN has been low long enough for VP to reach VDD, the
+only off state left is the one with VP high, which the kicker detects. A short
+EN-low pulse on a running bias pulls VA down while XPOFF lifts VP only part of
+the way, and the kicker does not detect that state. The Powtick datasheet
+gives the least EN-low time under Operating conditions. The supply-ramp run
+now settles before the end of the ramp at every corner and at both ends of
+temperature (bias_start row).

@@ -69,9 +69,18 @@ search runs.
 | Reference current into IREF | | 20 | | uA |
 | REF frequency at trim | | 10 | 20 | MHz |
 | CLK load | | 8 flip-flops and 30 fF | | |
+| EN low before it is raised again | 13.7 | | | us |
 
 The benches load CLK with the clock pins of eight sky130_fd_sc_hd__dfxtp_1 and 30 fF of wire. A
 heavier load moves the duty cycle and the converter's current, and has not been simulated.
+
+EN must stay low for at least 13.7 us before it is raised again, so that the bias reaches the
+settled EN-low state from which the start-up bench starts. A shorter EN-low pulse on a running macro
+can leave the bias off and CLK stopped for longer than the start-up time. The 13.7 us is the longest
+time that the standby bench's supply current took to settle after EN fell on a running macro (CI
+61d2fec, 40 runs at tt and 27 C, ss and -40 C, and ff and 125 C). That bench runs each corner at one
+temperature only, and no shorter EN-low time has been shown at every corner and both ends of
+temperature.
 
 We sign off three corners: tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistor and
 capacitor corners, and ff at 1.98 V and 125 C with low ones. The start-up and bias benches also run
@@ -102,7 +111,7 @@ names the montecarlo record.
 | Fast end above 256 MHz | Code 0 at ss and 27 C, mean less 3 sigma of 30 samples | | | 7.05 | % | at least 3 | Extracted core |
 | Slow end below 256 MHz | Code 511 at ff and 27 C, mean less 3 sigma of 30 samples | | | 19.70 | % | at least 3 | Extracted core |
 | Largest coarse step | FINE 0, each corner's own supply and temperature | 2.75 | 2.83 | 2.88 | % | at most 4.5 | Extracted core |
-| Start-up time | EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.45 | 0.74 | 1.05 | us | at most 2 | Extracted core |
+| Start-up time | EN raised after it has been low for at least 13.7 us, EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.45 | 0.74 | 1.05 | us | at most 2 | Extracted core |
 | Hold release | EN to the release of the start-up hold, as above | 430 | 656 | 967 | ns | | Extracted core |
 | First edge | Hold release to the first CLK edge, as above | 5.4 | 7.2 | 16.9 | ns | | Extracted core |
 | Supply current | tt only, code 16,8 (236.4 MHz), logic idle | | 579 | | uA | at most 800 | Extracted core |
