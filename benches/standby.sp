@@ -68,8 +68,8 @@ echo "running_mhz = $&running_mhz"
 
 * STANDBY CURRENT
 * With EN low the bias pulls VBN and VBC to VSS, and the current settles within
-* about 15 us at tt and ss and 1 us at ff, so the reading is taken from 30 to
-* 40 us.
+* about 28 us at tt, 25 us at ss and 2 us at ff, so the reading is taken from 30
+* to 40 us. A run that settles later prints no reading.
 meas tran standby avg i(vdd) from=30u to=40u
 let standby_current = -standby
 let band = 1n

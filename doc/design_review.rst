@@ -478,9 +478,9 @@ bias itself held on reading.
      - CI 61d2fec, a ``.ci/run`` of a clean clone with /usr/bin first on
        the path and an empty HOME, 1610 s (the README's CI time).
    * - 37
-     - EN low for 15 to 40 ns on a running macro leaves VA low and VP part
-       way up, unseen by the kicker. CLK returns after over 2 us
-       (development runs).
+     - EN low for 20 ns on a running macro leaves VA low and VP part way
+       up, unseen by the kicker. CLK returns after over 6 us (development
+       runs, extracted core).
      - moderate
-     - None. The datasheet states the least EN-low time.
+     - The datasheet states the least EN-low time.
      - No bench.

@@ -161,8 +161,10 @@ from the extracted core or the schematic. Its tables in doc/data are written by
 
 The SPICE view of `powtick` holds the analog blocks and the kit cells of the clock path. Its ports are
 VDD, VSS, IREF, EN, COARSE (C4 to C0), FINE (F3 to F0), GATE (the logic's busy, which opens the clock
-gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws 4.3 to 5.2 nA at tt once it has settled, 13.7 us after EN falls (standby
-bench, 30 samples, CI 61d2fec).
+gate), CLK and DIVCLK (the prescaler's output to the counter). With EN low the macro draws
+8.3 to 9.5 nA at tt once it has settled, within 28.1 us after EN falls (standby bench, extracted core,
+30 samples, CI b6935c3). The datasheet's operating conditions give the least time EN must stay low before
+it is raised again.
 
 ## Drawn core
 

@@ -69,16 +69,17 @@ search runs.
 | Reference current into IREF | | 20 | | uA |
 | REF frequency at trim | | 10 | 20 | MHz |
 | CLK load | | 8 flip-flops and 30 fF | | |
-| EN low before it is raised again | 13.7 | | | us |
+| EN low before it is raised again | 28.1 | | | us |
 
 The benches load CLK with the clock pins of eight sky130_fd_sc_hd__dfxtp_1 and 30 fF of wire. A
 heavier load moves the duty cycle and the converter's current, and has not been simulated.
 
-EN must stay low for at least 13.7 us before it is raised again, so that the bias reaches the
+EN must stay low for at least 28.1 us before it is raised again, so that the bias reaches the
 settled EN-low state from which the start-up bench starts. A shorter EN-low pulse on a running macro
-can leave the bias off and CLK stopped for longer than the start-up time. The 13.7 us is the longest
-time that the standby bench's supply current took to settle after EN fell on a running macro (CI
-61d2fec, 40 runs at tt and 27 C, ss and -40 C, and ff and 125 C). That bench runs each corner at one
+can leave the bias off and CLK stopped for longer than the start-up time. The 28.1 us is the longest
+time that the standby bench's supply current took to settle after EN fell on a running macro, on the
+present bank with its keepers (extracted core, CI b6935c3, 40 runs: 26.8 to 28.1 us at tt and 27 C,
+24.5 to 25.1 us at ss and -40 C, 1.7 to 1.9 us at ff and 125 C). That bench runs each corner at one
 temperature only, and no shorter EN-low time has been shown at every corner and both ends of
 temperature.
 
@@ -111,7 +112,7 @@ names the montecarlo record.
 | Fast end above 256 MHz | Code 0 at ss and 27 C, mean less 3 sigma of 30 samples | | | 7.05 | % | at least 3 | Extracted core |
 | Slow end below 256 MHz | Code 511 at ff and 27 C, mean less 3 sigma of 30 samples | | | 19.70 | % | at least 3 | Extracted core |
 | Largest coarse step | FINE 0, each corner's own supply and temperature | 2.75 | 2.83 | 2.88 | % | at most 4.5 | Extracted core |
-| Start-up time | EN raised after it has been low for at least 13.7 us, EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.45 | 0.74 | 1.05 | us | at most 2 | Extracted core |
+| Start-up time | EN raised after it has been low for at least 28.1 us, EN to within 1% of the final frequency, coarse 0 and 31 at FINE 8, -40 and 125 C | 0.45 | 0.74 | 1.05 | us | at most 2 | Extracted core |
 | Hold release | EN to the release of the start-up hold, as above | 430 | 656 | 967 | ns | | Extracted core |
 | First edge | Hold release to the first CLK edge, as above | 5.4 | 7.2 | 16.9 | ns | | Extracted core |
 | Supply current | tt only, code 16,8 (236.4 MHz), logic idle | | 579 | | uA | at most 800 | Extracted core |
@@ -233,9 +234,9 @@ prescaler running as during a trim, it draws 596 to 604 uA at tt, 422 to 431 uA 
 878 uA at ff (trim bench, 5 samples each), so the maximum over the corners is 878 uA at ff, 1.98 V
 and 125 C. The 800 uA limit holds at tt only.
 
-With EN low the current settles within 13.7 us after EN falls, to 4.3 to 5.2 nA at tt (30 samples),
-1.3 nA at ss and 3.4 to 4.0 uA at ff (5 samples each), so the standby maximum is 3.96 uA at ff and
-125 C, where leakage sets it (standby bench, CI 61d2fec). The blocks' own benches give the spread over
+Once settled with EN low, the current is 4.3 to 5.2 nA at tt (30 samples), 1.3 nA at ss and 3.4 to
+4.0 uA at ff (5 samples each), so the standby maximum is 3.96 uA at ff and 125 C, where leakage sets
+it (standby bench, CI 61d2fec). The blocks' own benches give the spread over
 the corners:
 
 - The bias draws 44 to 66 uA including the 20 uA reference.
